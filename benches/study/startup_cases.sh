@@ -1,0 +1,114 @@
+#!/usr/bin/env bash
+# Start-up of the vtref schematic from forced dead nodes at constant vdd, and from
+# 10 us and 10 ms supply ramps, at every kit section, both temperature ends and both
+# supplies. Not part of CI: run from the project root, about 15 minutes on 2 cores.
+set -euo pipefail
+: "${PDK_ROOT:?PDK_ROOT must be set}"
+
+root=$(pwd)
+out=build/study/startup
+mkdir -p "$out"
+schematic=$root/netlist/schematic/vtref.spice
+library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+
+deck() {
+    local process=$1 temp=$2 vdd=$3 mode=$4 source initial="" analysis release stop
+    case $mode in
+        dead)
+            # Switches hold the dead state at full supply for 50 us, then let go.
+            # Initial conditions with uic gave non-physical starts at ss, 125 C.
+            source="Vdd vdd 0 dc $vdd"
+            initial="Vhold hold 0 dc 0 pwl(0 1 50u 1 50.1u 0)
+Sa xdut.a vdd hold 0 hold
+Sg xdut.g 0 hold 0 hold
+Sn xdut.vcn 0 hold 0 hold
+Su xdut.su 0 hold 0 hold
+.model hold sw vt=0.5 ron=1k roff=1e13"
+            analysis="tran 0.2u 550u 0 0.2u
+meas tran held_v find v(vref) at=49u"
+            release=50
+            stop=500 ;;
+        ramp10u)
+            source="Vdd vdd 0 dc $vdd pwl(0 0 10u $vdd)"
+            analysis="tran 0.2u 500u 0 0.2u"
+            release=0
+            stop=500 ;;
+        ramp10m)
+            source="Vdd vdd 0 dc $vdd pwl(0 0 10m $vdd)"
+            analysis="tran 5u 12m 0 2u"
+            release=0
+            stop=12000 ;;
+    esac
+    cat <<DECK
+* vtref start-up, $process, $temp C, $vdd V, $mode
+.lib $library $process
+.include $schematic
+.temp $temp
+.options method=gear reltol=1e-4
+$source
+Vt0 trim0 0 $vdd
+Vt1 trim1 0 0
+Vt2 trim2 0 $vdd
+Vt3 trim3 0 0
+Vt4 trim4 0 $vdd
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtref
+Cload vref 0 1p
+.nodeset v(xdut.a)={$vdd-0.75} v(xdut.s1)={$vdd-0.2} v(xdut.s2)={$vdd-0.2} v(xdut.s3)={$vdd-0.2}
++ v(xdut.g)=0.42 v(xdut.n1d)=0.2 v(xdut.n2d)=0.2 v(xdut.src2)=0.06 v(xdut.vcn)=0.7
++ v(xdut.rn0)=0.18 v(xdut.su)=0 v(xdut.t31)=0.8 v(xdut.n3)=0.42
+$initial
+.control
+op
+set final_value = "\$&v(vref)"
+$analysis
+let final = \$final_value
+let outside = abs(v(vref) - final) gt 0.01*final
+let t_start = vecmax(outside*time)*1e6 - $release
+let last = length(time) - 1
+let end_value = v(vref)[last]
+echo "case = $process $temp $vdd $mode"
+echo "final_v = \$&final"
+echo "end_v = \$&end_value"
+echo "t_start_us = \$&t_start"
+echo "stop_us = $stop"
+.endc
+.end
+DECK
+}
+
+for process in tt ss ff sf fs; do
+    for temp in -40 125; do
+        for vdd in 1.2 1.6; do
+            for mode in dead ramp10u ramp10m; do
+                deck $process $temp $vdd $mode > "$out/${process}_${temp}_${vdd}_${mode}.sp"
+            done
+        done
+    done
+done
+
+# One ngspice thread a run, JOBS runs at a time, CASES picks some by name
+cd "$out"
+rm -f ./*.out
+ls ${CASES:-*}.sp | xargs -P "${JOBS:-2}" -I{} sh -c 'OMP_NUM_THREADS=1 ngspice -b {} > {}.out 2>&1'
+
+printf '%-26s %10s %10s %10s %12s %s\n' case held_v final_v end_v t_start_us verdict
+status=0
+for file in ${CASES:-*}.sp; do
+    log=$file.out
+    name=${file%.sp}
+    held=$(awk '$1=="held_v"{print $3}' "$log")
+    final=$(awk '$1=="final_v"{print $3}' "$log")
+    end=$(awk '$1=="end_v"{print $3}' "$log")
+    start=$(awk '$1=="t_start_us"{print $3}' "$log")
+    stop=$(awk '$1=="stop_us"{print $3}' "$log")
+
+    # a dead start counts only if the hold really kept the output down
+    verdict=$(awk -v h="$held" -v f="$final" -v e="$end" -v t="$start" -v s="$stop" -v n="$name" 'BEGIN {
+        if (f == "" || e == "" || t == "" || (n ~ /_dead$/ && h == "")) { print "no result"; exit }
+        if (n ~ /_dead$/ && h > 0.5 * f) { print "not held dead"; exit }
+        d = (e - f) / f; if (d < 0) d = -d
+        if (d > 0.01 || t >= s) print "not settled"; else print "settled" }')
+    [ "$verdict" = settled ] || status=1
+    printf '%-26s %10s %10s %10s %12s %s\n' "$name" "${held:--}" "$final" "$end" "$start" "$verdict"
+done
+exit $status

@@ -1,0 +1,5 @@
+import sys
+
+from gurvtr.cli import main
+
+sys.exit(main())

@@ -1,0 +1,46 @@
+from pathlib import Path
+
+import pytest
+
+from gurvtr.cli import main
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.mark.parametrize("step", ["extract", "size", "trim", "datasheet"])
+def test_later_steps(step, capsys):
+    assert main([step]) == 2
+    assert "not written yet" in capsys.readouterr().err
+
+
+def test_check_netlist_good(capsys):
+    assert main(["check-netlist", str(CASES / "good.spice")]) == 0
+    assert "no problems" in capsys.readouterr().out
+
+
+def test_check_netlist_bad(capsys):
+    assert main(["check-netlist", str(CASES / "bad_resistor.spice")]) == 1
+    assert "R5 in vtref_res" in capsys.readouterr().out
+
+
+def test_netlist_copies(tmp_path, monkeypatch, capsys):
+    source = tmp_path / "netlist" / "schematic" / "vtref.spice"
+    source.parent.mkdir(parents=True)
+    source.write_text((CASES / "good.spice").read_text())
+    monkeypatch.chdir(tmp_path)
+    assert main(["netlist"]) == 0
+    assert (tmp_path / "build" / "netlist" / "vtref.spice").read_text() == source.read_text()
+
+
+def test_netlist_refuses_bad(tmp_path, monkeypatch):
+    source = tmp_path / "netlist" / "schematic" / "vtref.spice"
+    source.parent.mkdir(parents=True)
+    source.write_text((CASES / "bad_taps.spice").read_text())
+    monkeypatch.chdir(tmp_path)
+    assert main(["netlist"]) == 1
+    assert not (tmp_path / "build").exists()
+
+
+def test_netlist_missing(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert main(["netlist"]) == 1

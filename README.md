@@ -1,0 +1,63 @@
+# gurvtr
+
+gurvtr sizes a trimmable threshold-voltage reference on sky130A and carries one instance of it, the cell `vtref`, through layout and sign-off. Memory teams bias SRAM read-assist rails from it.
+
+| port | direction | function |
+| --- | --- | --- |
+| vdd | supply | supply |
+| vss | supply | ground |
+| vref | output | reference voltage |
+| trim0 .. trim4 | input | trim code, selects one of the 32 taps of the resistor ladder |
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `netlist/schematic/` | `vtref.spice`, the hand-written schematic at first sizes, with the cells `vtref_pair` and `vtref_res` |
+| `mag/` | Magic Tcl generators of the cell layouts, run by `make layout` into `build/gds/` |
+| `benches/` | sign-off benches (`dc.sp`) and studies run outside CI (`study/`) |
+| `signoff/` | sign-off configuration, the locked limits and the open items (`pending`) |
+| `gurvtr/` | the Python package |
+| `tests/` | pytest files, our own inputs in `cases/`, files from elsewhere in `fixtures/` |
+| `doc/` | the design review table and the notes on the schematic |
+
+The schematic is checked before anything is built from it, and a failed check stops the build:
+
+- `vtref` has exactly the ports above, in that order.
+- The ladder `vtref_res` has the tap ports `t0` to `t31`, and the instance in `vtref` ties them to 32 different nets.
+- Every instance names a subckt of the same file or one of the kit devices `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`, `sky130_fd_pr__pfet_01v8_lvt` and `sky130_fd_pr__res_xhigh_po_0p69`.
+- Instances of our own subckts carry no `m=` or `mult=`. Repeated units are separate instances, because layout and LVS see them that way.
+- No ideal element and no bare model device (R, C, L, V, I, E, F, G, H, B, K, D, Q, J, M cards) appears, and the file has no `.model`, `.lib` or `.include` line. Models come from the kit in each testbench.
+
+## Getting started
+
+On a fresh machine, two commands are needed:
+
+    make
+    make test
+
+`make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs. Today that builds the netlist (`build/netlist/vtref.spice`) and the cell layouts (`build/gds/`). `make test` runs the tests. `gurvtr check-netlist PATH` checks any netlist against the rules above. The sizing steps (`extract`, `size`, `trim`, `datasheet`) are not written yet and exit with status 2.
+
+Simulations run ngspice in batch mode with one thread, each in its own folder under `build/ngspice/`. A run is limited in CPU seconds rather than wall time, so a loaded machine does not cause false time-outs. A run that reaches its limit raises an error, as does any ngspice error line or a requested value that is missing or not a number.
+
+## Sign-off
+
+We sign off with `signoff`, which is installed on the machine and is not part of this repository. It is run from the project root:
+
+    signoff run signoff/vtref.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing check is listed in `signoff/pending`, with its reason, and nothing is signed off while that list holds a row.
+
+Today the run ends `SIGNOFF OPEN`. The cells `vtref_pair` and `vtref_res` are clean in DRC, LVS and extraction, and the supply current is met on the schematic at all five corners, but the whole block is not laid out and most benches are not written yet. `doc/vtref_schematic.md` gives the figures of the schematic and `doc/design_review.rst` the faults found so far.
+
+## Tools
+
+| tool | version |
+| --- | --- |
+| ngspice | 45 |
+| Magic | 8.3 |
+| netgen | 1.5 |
+| xschem | 3.4 |
+| KLayout | 0.30 |
+
+The PDK is sky130A, found under `$PDK_ROOT`. `$PDK` may be left unset, and any other value than `sky130A` is refused. No Python package had to be substituted, and every one is installed from PyPI under its own name.
