@@ -8,7 +8,7 @@ that test does not exist yet, the row names the open item in ``signoff/pending``
 that stands for it.
 
 Rows 1 to 9 come from the first review of the plan. Rows 10 and 11 come from a
-second review of the plan and the specification. Rows 12 to 14 were found while the
+second review of the plan and the specification. Rows 12 to 15 were found while the
 schematic was drawn and simulated.
 
 .. list-table::
@@ -153,3 +153,18 @@ schematic was drawn and simulated.
        open for the sizing step: the inversion level of N3 and N1, a finer trim
        step near the optimum, and the supply rejection of the mirror at DC.
      - ``vtref:spec:box_variation*``, ``benches/study/tap_box.sp``.
+   * - 15
+     - ngspice can converge to a non-physical state in which the first R1 unit
+       carries 28 V, where the kit's voltage coefficient of res_xhigh_po
+       (bp2 = -0.1228) turns the body resistance negative. An operating point
+       at tt, -40 C, 1.2 V with reltol 1e-4 gave V(R1) = -0.60 V, node a at
+       -0.51 V and vref at 1.10 V, and a 10 us ramp at fs, -40 C, 1.6 V with
+       0.2 us steps fell into the same state.
+     - A figure from such a state would pass as the reference's.
+     - The dc bench sets node sets on the running state and prints no figure
+       unless V(R1) is above 20 mV, R2 carries R1's current within 20 % and
+       vref lies below vdd. The start-up study steps at most 50 ns, needs V(R1)
+       above 30 mV in its operating point, and calls a run non-physical when
+       R1's top falls below -0.1 V.
+     - ``tests/test_headroom.py`` (a schematic with R1 cut from N2's source
+       must fail the bench); ``benches/study/startup_cases.sh``.

@@ -1,6 +1,7 @@
 import pytest
 
-from gurvtr import headroom
+from gurvtr import headroom, ngspice
+from gurvtr.kit import find_kit
 from gurvtr.headroom import HeadroomError, Point
 
 COLD = Point("sf", -40, 1.2)
@@ -83,3 +84,15 @@ def test_supply_current_against_hand_estimate(schematic_results):
     values = schematic_results[Point("ss", 27, 1.2)]
     estimate = 3.25 * values["vr1_v"] / (18 * unit) * 1e6
     assert values["idd_ua"] == pytest.approx(estimate, rel=0.05)
+
+
+def test_dc_bench_refuses_a_reference_that_does_not_run(tmp_path):
+    # R1 cut from N2's source: R2 no longer carries R1's current, so no figure
+    text = headroom.SCHEMATIC.read_text()
+    assert "XR1_1 src2 r1_1 vss" in text
+    broken = tmp_path / "vtref_r1_cut.spice"
+    broken.write_text(text.replace("XR1_1 src2 r1_1 vss", "XR1_1 vss r1_1 vss"))
+
+    deck = headroom.dc_deck(Point("tt", 27, 1.4), find_kit().model_library, schematic=broken)
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run(deck, headroom.FIGURES, label="dc-r1-cut", build=tmp_path)

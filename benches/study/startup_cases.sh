@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Start-up of the vtref schematic from forced dead nodes at constant vdd, and from
 # 10 us and 10 ms supply ramps, at every kit section, both temperature ends and both
-# supplies. Not part of CI: run from the project root, about 15 minutes on 2 cores.
+# supplies. Not part of CI: run from the project root, about 45 minutes on 2 cores.
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT must be set}"
 
@@ -24,13 +24,13 @@ Sg xdut.g 0 hold 0 hold
 Sn xdut.vcn 0 hold 0 hold
 Su xdut.su 0 hold 0 hold
 .model hold sw vt=0.5 ron=1k roff=1e13"
-            analysis="tran 0.2u 550u 0 0.2u
+            analysis="tran 0.2u 550u 0 0.05u
 meas tran held_v find v(vref) at=49u"
             release=50
             stop=500 ;;
         ramp10u)
             source="Vdd vdd 0 dc $vdd pwl(0 0 10u $vdd)"
-            analysis="tran 0.2u 500u 0 0.2u"
+            analysis="tran 0.2u 500u 0 0.05u"
             release=0
             stop=500 ;;
         ramp10m)
@@ -44,7 +44,7 @@ meas tran held_v find v(vref) at=49u"
 .lib $library $process
 .include $schematic
 .temp $temp
-.options method=gear reltol=1e-4
+.options method=gear
 $source
 Vt0 trim0 0 $vdd
 Vt1 trim1 0 0
@@ -59,8 +59,15 @@ Cload vref 0 1p
 $initial
 .control
 op
+if v(xdut.src2) < 0.03
+  echo "error: the operating point is not the running reference"
+  quit 1
+end
 set final_value = "\$&v(vref)"
+option reltol=1e-4
 $analysis
+let src2_min = vecmin(v(xdut.src2))
+echo "src2_min_v = \$&src2_min"
 let final = \$final_value
 let outside = abs(v(vref) - final) gt 0.01*final
 let t_start = vecmax(outside*time)*1e6 - $release
@@ -101,10 +108,14 @@ for file in ${CASES:-*}.sp; do
     end=$(awk '$1=="end_v"{print $3}' "$log")
     start=$(awk '$1=="t_start_us"{print $3}' "$log")
     stop=$(awk '$1=="stop_us"{print $3}' "$log")
+    floor=$(awk '$1=="src2_min_v"{print $3}' "$log")
 
-    # a dead start counts only if the hold really kept the output down
-    verdict=$(awk -v h="$held" -v f="$final" -v e="$end" -v t="$start" -v s="$stop" -v n="$name" 'BEGIN {
-        if (f == "" || e == "" || t == "" || (n ~ /_dead$/ && h == "")) { print "no result"; exit }
+    # A dead start counts only if the hold really kept the output down. R1's top
+    # far below ground is the kit resistor's voltage coefficient turned negative
+    # at tens of volts inside the string, which silicon cannot reach.
+    verdict=$(awk -v h="$held" -v f="$final" -v e="$end" -v t="$start" -v s="$stop" -v m="$floor" -v n="$name" 'BEGIN {
+        if (f == "" || e == "" || t == "" || m == "" || (n ~ /_dead$/ && h == "")) { print "no result"; exit }
+        if (m < -0.1) { print "non-physical"; exit }
         if (n ~ /_dead$/ && h > 0.5 * f) { print "not held dead"; exit }
         d = (e - f) / f; if (d < 0) d = -d
         if (d > 0.01 || t >= s) print "not settled"; else print "settled" }')

@@ -35,7 +35,7 @@ The trim code k (trim4 down to trim0) selects tap k, so R2(k)/R1 = (49 + k)/18. 
 
 ## Operating point
 
-The dc bench (`benches/dc.sp`) is an operating point at code 21. The figures below are from `signoff run signoff/vtref.toml` (signoff 1.6c) on the schematic netlist, at each corner of the limits file and at -40, 27 and 125 C and 1.2 and 1.6 V, 30 points in all. The margins are each device's drain-source voltage less 4 kT/q.
+The dc bench (`benches/dc.sp`) is an operating point at code 21. It prints no figure, and so fails, unless the solution is the running reference: V(R1) above 20 mV, R2 carrying R1's current within 20 %, and vref below vdd (design review, row 15). The figures below are from `signoff run signoff/vtref.toml` (signoff 1.6c) on the schematic netlist, at each corner of the limits file and at -40, 27 and 125 C and 1.2 and 1.6 V, 30 points in all. The margins are each device's drain-source voltage less 4 kT/q.
 
 | corner | supply current (uA) | vref at 27 C, 1.2 and 1.6 V (V) | vref over all six points (V) | least N2 margin (mV) | least N4 margin (mV) |
 |---|---|---|---|---|---|
@@ -69,7 +69,17 @@ Every best code lies well inside the range, but the box exceeds the 1.5 % limit 
 - a supply ramp from 0 V in 10 us;
 - a supply ramp from 0 V in 10 ms.
 
-The final value is an operating point of the running reference at the same section, temperature and supply, and the start time is the last time the output lies more than 1 % from it, counted from the release or from the start of the ramp. A case passes when the output ends within 1 % of the final value, and a dead case also needs the output below half its final value at the end of the hold. The study is run outside CI because the 10 ms ramps take minutes each.
+The final value is an operating point of the running reference at the same section, temperature and supply, and the start time is the last time the output lies more than 1 % from it, counted from the release or from the start of the ramp. A case passes when the output ends within 1 % of the final value, and a dead case also needs the output below half its final value at the end of the hold. Steps are at most 50 ns (2 us on the 10 ms ramps), and a run in which R1's top falls below -0.1 V is reported as non-physical rather than as a failure of the circuit (design review, row 15). The study is run outside CI because the 10 ms ramps take minutes each.
+
+All 60 cases settle. The run of `JOBS=7 bash benches/study/startup_cases.sh` on the schematic at code 21 took 29 minutes on this machine.
+
+| start | cases | start time (us) | worst case |
+|---|---|---|---|
+| dead at full supply, from release | 20 | 10.2 to 14.8 | sf, -40 C, 1.2 V |
+| 10 us ramp, from the start of the ramp | 20 | 18.3 to 44.1 | sf, -40 C, 1.2 V |
+| 10 ms ramp, from the start of the ramp | 20 | 5703 to 8309 | ss, -40 C, 1.2 V |
+
+During the hold the output stays at 0.28 V or less. On the 10 ms ramp the reference follows the supply and settles within 1 % once the supply passes about 0.6 to 0.8 of its final value, so the start time there measures the ramp, not the start-up. The start-up bench will judge the 10 us ramp against the 200 us limit and the other two starts for settling.
 
 ## Cell layouts
 
