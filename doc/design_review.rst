@@ -40,9 +40,11 @@ schematic was drawn and simulated.
      - Breaks the silicon trim and the current budget.
      - Sign-off judges the kit as ngspice simulates it. The range reaches 30 %
        below the tt optimum and 15 % above, so it holds the silicon optimum too.
-       The tool will measure the unit over temperature and run a drift study.
-     - ``extract:*`` (unit resistor over temperature), ``trim:table`` (silicon
-       column).
+       ``gurvtr extract`` measures the unit over temperature and reports the
+       ngspice drift (R(-40 C)/R(125 C) = 1.0014) next to the kit's body
+       coefficients (1.46 to 1.55). The drift study is still to come.
+     - ``doc/devices.md`` and ``tests/test_extract_run.py`` (unit resistance
+       against the kit's equation); ``trim:table`` (silicon column).
    * - 3
      - A start-up bench that takes its final value from the end of its own
        transient passes a reference that never starts.
@@ -91,9 +93,11 @@ schematic was drawn and simulated.
        coefficients, and a tolerance wide enough for the 41 % gap passes a halved
        coefficient.
      - An own check that cannot catch a factor of 2.
-     - The extraction will compare the pair coefficient with the file's value
-       times sqrt(2), within 15 %.
-     - ``extract:pelgrom``.
+     - ``gurvtr extract`` compares the pair coefficient with the file's value
+       times sqrt(2), within 15 %: 7.09 against 7.72 mV um for nfet_01v8_lvt
+       and 14.30 against 15.40 mV um for pfet_01v8_lvt, from 100 pairs at each
+       of two areas.
+     - ``tests/test_extract_run.py``; ``tests/test_fits.py`` (pair fit).
    * - 9
      - Fault runs were booked at 2 minutes instead of 8 to 10.
      - CI time budget.

@@ -3,11 +3,12 @@ import shutil
 import sys
 from pathlib import Path
 
-from gurvtr import netlist
+from gurvtr import corners, extract, fits, ngspice, netlist
+from gurvtr.kit import KitError
 
 SCHEMATIC_NETLIST = Path("netlist/schematic/vtref.spice")
 BUILD_NETLIST = Path("build/netlist/vtref.spice")
-LATER_STEPS = ("extract", "size", "trim", "datasheet")
+LATER_STEPS = ("size", "trim", "datasheet")
 
 
 def check_netlist(arguments) -> int:
@@ -33,6 +34,21 @@ def build_netlist(arguments) -> int:
     return 0
 
 
+def extract_devices(arguments) -> int:
+    try:
+        return extract.extract(
+            corner_names=arguments.corners,
+            device_names=arguments.devices,
+            workers=arguments.jobs,
+            per_point=arguments.time_per_point,
+            note=arguments.note,
+            command=" ".join(["gurvtr", *arguments.words]),
+        )
+    except (KitError, corners.CornerError, extract.ExtractError, fits.FitError, ngspice.NgspiceError) as error:
+        print(f"gurvtr extract: {error}", file=sys.stderr)
+        return 1
+
+
 def not_written(arguments) -> int:
     print(f"gurvtr {arguments.command}: not written yet", file=sys.stderr)
     return 2
@@ -49,8 +65,18 @@ def main(argv=None) -> int:
     builder = commands.add_parser("netlist", help=f"check {SCHEMATIC_NETLIST} and copy it to {BUILD_NETLIST}")
     builder.set_defaults(action=build_netlist)
 
+    extractor = commands.add_parser("extract", help="characterise the unit devices at every corner of the limits file")
+    extractor.add_argument("--corners", nargs="+", metavar="NAME", help="corners of signoff/vtref.limits.toml (default: all)")
+    extractor.add_argument("--devices", nargs="+", metavar="NAME", choices=sorted(extract.DEVICES), help="devices (default: all)")
+    extractor.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time (default: 2)")
+    extractor.add_argument("--time-per-point", type=int, default=0, metavar="N", help="also time N single-point runs for comparison")
+    extractor.add_argument("--note", type=Path, metavar="PATH", help="write the engineering note (every device and corner only)")
+    extractor.set_defaults(action=extract_devices)
+
     for step in LATER_STEPS:
         commands.add_parser(step, help="not written yet").set_defaults(action=not_written)
 
-    arguments = parser.parse_args(argv)
+    words = list(sys.argv[1:] if argv is None else argv)
+    arguments = parser.parse_args(words)
+    arguments.words = words
     return arguments.action(arguments)

@@ -7,7 +7,7 @@ from gurvtr.cli import main
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.mark.parametrize("step", ["extract", "size", "trim", "datasheet"])
+@pytest.mark.parametrize("step", ["size", "trim", "datasheet"])
 def test_later_steps(step, capsys):
     assert main([step]) == 2
     assert "not written yet" in capsys.readouterr().err

@@ -36,9 +36,19 @@ On a fresh machine, two commands are needed:
     make
     make test
 
-`make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs. Today that builds the netlist (`build/netlist/vtref.spice`) and the cell layouts (`build/gds/`). `make test` runs the tests. `gurvtr check-netlist PATH` checks any netlist against the rules above. The sizing steps (`extract`, `size`, `trim`, `datasheet`) are not written yet and exit with status 2.
+`make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs. Today that builds the netlist (`build/netlist/vtref.spice`) and the cell layouts (`build/gds/`). `make test` runs the tests. `gurvtr check-netlist PATH` checks any netlist against the rules above. The sizing steps `size`, `trim` and `datasheet` are not written yet and exit with status 2.
 
 Simulations run ngspice in batch mode with one thread, each in its own folder under `build/ngspice/`. A run is limited in CPU seconds rather than wall time, so a loaded machine does not cause false time-outs. A run that reaches its limit raises an error, as does any ngspice error line or a requested value that is missing or not a number.
+
+## Device extraction
+
+`gurvtr extract` characterises the unit devices of vtref (nfet_01v8_lvt at W 2 um, L 4 um, pfet_01v8_lvt at W 2 um, L 16 um, and one res_xhigh_po_0p69 of l 6.12 um) at every corner of `signoff/vtref.limits.toml`. It writes `build/gurvtr/devices.csv`, one row per figure with the deck and run folder or the equation that gave it. The committed note `doc/devices.md` is written by the first command below, which also times single-point runs for comparison.
+
+    gurvtr extract --note doc/devices.md --time-per-point 40
+    gurvtr extract
+    gurvtr extract --corners tt ss_cold --devices nfet_01v8_lvt --jobs 2
+
+Each device and corner is one ngspice process whose control block sweeps the gate, the body bias and the temperature, and the Pelgrom pairs are one more process for each transistor at tt. Two short runs at tt hold the model header that `gurvtr extract` builds against the kit's `.lib` section. The runs go through a pool of `--jobs` workers (2 by default). The threshold, body coefficient, n, VT0, Pelgrom coefficient and unit resistance are each compared with a second simulation or a hand calculation, and the command exits with status 1 when a fit cannot be trusted or a check is out of its limit. The methods, the limits of the checks and the latest results are in `doc/devices.md`. Today it exits with status 1, because the pfet_01v8_lvt threshold check fails at ff_hot and fs_hot and no pfet_01v8_lvt body coefficient is found. Both stay listed in `signoff/pending`, and `tests/test_extract_run.py` runs every check of a full extraction with these cases marked as expected failures.
 
 ## Sign-off
 
