@@ -331,16 +331,9 @@ def read_table(path: Path, columns, rows: int) -> np.ndarray:
 
 
 def run_job(job: Job) -> Run:
-    runs = Path(job.build) / "ngspice"
-    runs.mkdir(parents=True, exist_ok=True)
-    before = set(runs.glob(f"{job.label}-*"))
     start = time.perf_counter()
-    values = ngspice.run(job.deck, job.names, label=job.label, build=job.build)
+    values, folder = ngspice.run_in_folder(job.deck, job.names, label=job.label, build=job.build)
     seconds = time.perf_counter() - start
-    created = set(runs.glob(f"{job.label}-*")) - before
-    if len(created) != 1:
-        raise ExtractError(f"cannot tell the run folder of {job.label} under {runs}.")
-    folder = created.pop()
 
     tables = {}
     for name, columns in job.tables.items():

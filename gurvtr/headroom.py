@@ -3,10 +3,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from gurvtr import ngspice
+from gurvtr import fits, ngspice
 from gurvtr.kit import find_kit
 
-BOLTZMANN_OVER_Q = 8.617333e-5
 DC_BENCH = Path("benches/dc.sp")
 SCHEMATIC = Path("netlist/schematic/vtref.spice")
 MARGINS = ("n2_margin_mv", "n4_margin_mv")
@@ -39,7 +38,7 @@ class Point:
 
 
 def saturation_edge_v(temp_c: float) -> float:
-    return 4 * BOLTZMANN_OVER_Q * (temp_c + 273.15)
+    return 4 * fits.thermal_voltage(temp_c)
 
 
 def dc_deck(point: Point, model_library: Path, schematic: Path = SCHEMATIC, bench: Path = DC_BENCH) -> str:

@@ -73,6 +73,10 @@ def parse(output: str, names, returncode: int = 0) -> dict[str, float]:
 
 
 def run(deck: str, names, *, label: str = "deck", build: Path = Path("build"), cpu_seconds: int = 120) -> dict[str, float]:
+    return run_in_folder(deck, names, label=label, build=build, cpu_seconds=cpu_seconds)[0]
+
+
+def run_in_folder(deck: str, names, *, label: str = "deck", build: Path = Path("build"), cpu_seconds: int = 120) -> tuple[dict[str, float], Path]:
     runs = Path(build) / "ngspice"
     runs.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{label}-", dir=runs))
@@ -108,6 +112,6 @@ def run(deck: str, names, *, label: str = "deck", build: Path = Path("build"), c
     if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
         raise NgspiceTimeout(f"ngspice in {folder} used up its {cpu_seconds} s of CPU time.")
     try:
-        return parse(result.stdout + "\n" + result.stderr, names, result.returncode)
+        return parse(result.stdout + "\n" + result.stderr, names, result.returncode), folder
     except NgspiceError as error:
         raise NgspiceError(f"{error} See {folder / 'ngspice.log'}.") from None

@@ -136,7 +136,7 @@ def fake_ngspice(output, table=None):
         folder.mkdir(parents=True)
         if table is not None:
             shutil.copyfile(CASES / table, folder / "temperature.txt")
-        return ngspice.parse(output, names)
+        return ngspice.parse(output, names), folder
 
     return run
 
@@ -147,32 +147,32 @@ def resistor_job(tmp_path):
 
 
 def test_run_reads_its_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", fake_ngspice("sheet_resistance = 2000\ntemperature_rows = 5\n", "wrdata_temperature.txt"))
+    monkeypatch.setattr(ngspice, "run_in_folder", fake_ngspice("sheet_resistance = 2000\ntemperature_rows = 5\n", "wrdata_temperature.txt"))
     run = extract.run_job(resistor_job(tmp_path))
     assert run.folder.name == "res_xhigh_po_0p69-tt-resistor-fake"
     assert run.tables["temperature"].shape == (5, 5)
 
 
 def test_run_missing_value(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", fake_ngspice("temperature_rows = 5\n", "wrdata_temperature.txt"))
+    monkeypatch.setattr(ngspice, "run_in_folder", fake_ngspice("temperature_rows = 5\n", "wrdata_temperature.txt"))
     with pytest.raises(ngspice.NgspiceError, match="lacks sheet_resistance"):
         extract.run_job(resistor_job(tmp_path))
 
 
 def test_run_garbled_value(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", fake_ngspice("sheet_resistance = 2k0\ntemperature_rows = 5\n", "wrdata_temperature.txt"))
+    monkeypatch.setattr(ngspice, "run_in_folder", fake_ngspice("sheet_resistance = 2k0\ntemperature_rows = 5\n", "wrdata_temperature.txt"))
     with pytest.raises(ngspice.NgspiceError, match="sheet_resistance is not a number"):
         extract.run_job(resistor_job(tmp_path))
 
 
 def test_run_missing_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", fake_ngspice("sheet_resistance = 2000\ntemperature_rows = 5\n"))
+    monkeypatch.setattr(ngspice, "run_in_folder", fake_ngspice("sheet_resistance = 2000\ntemperature_rows = 5\n"))
     with pytest.raises(ExtractError, match="temperature.txt is missing"):
         extract.run_job(resistor_job(tmp_path))
 
 
 def test_run_garbled_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(ngspice, "run", fake_ngspice("sheet_resistance = 2000\ntemperature_rows = 5\n", "wrdata_garbled.txt"))
+    monkeypatch.setattr(ngspice, "run_in_folder", fake_ngspice("sheet_resistance = 2000\ntemperature_rows = 5\n", "wrdata_garbled.txt"))
     with pytest.raises(ExtractError, match="is not a row of numbers"):
         extract.run_job(resistor_job(tmp_path))
 
