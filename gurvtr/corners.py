@@ -1,3 +1,4 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -7,6 +8,7 @@ from gurvtr.kit import Kit
 LIMITS = Path("signoff/vtref.limits.toml")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("nom", "high", "low")
+KEYS = ("name", "process", "vdd", "temp", "res", "cap")
 
 # The rescap files of the kit name the nominal level "typical".
 RESCAP_LEVEL = {"nom": "typical", "high": "high", "low": "low"}
@@ -48,10 +50,22 @@ def read(path: Path = LIMITS) -> list[Corner]:
 
     corners = []
     for table in tables:
+        if not isinstance(table, dict):
+            raise CornerError(f"{path} has a corner entry that is not a table.")
         name = table.get("name", "?")
+
+        # A misspelt key would otherwise leave its level at nom without a word.
+        unknown = [key for key in table if key not in KEYS]
+        if unknown:
+            raise CornerError(f"corner {name} in {path} has the unknown key {', '.join(unknown)}; a corner takes {', '.join(KEYS)}.")
         missing = [key for key in ("name", "process", "vdd", "temp") if key not in table]
         if missing:
             raise CornerError(f"corner {name} in {path} lacks {', '.join(missing)}.")
+        for key in ("vdd", "temp"):
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise CornerError(f"corner {name} in {path} has {key} = {value!r}, which is not a finite number.")
+
         corner = Corner(
             name=str(table["name"]),
             process=str(table["process"]),
@@ -65,6 +79,8 @@ def read(path: Path = LIMITS) -> list[Corner]:
         for key in ("res", "cap"):
             if getattr(corner, key) not in LEVELS:
                 raise CornerError(f"corner {name} in {path} has {key} = {getattr(corner, key)}; expected one of {', '.join(LEVELS)}.")
+        if any(other.name == corner.name for other in corners):
+            raise CornerError(f"corner {corner.name} appears more than once in {path}.")
         corners.append(corner)
     return corners
 
@@ -77,6 +93,9 @@ def choose(names=None, path: Path = LIMITS) -> list[Corner]:
     unknown = [name for name in names if name not in known]
     if unknown:
         raise CornerError(f"unknown corner {', '.join(unknown)}; {path} has {', '.join(known)}.")
+    repeated = [name for name in known if list(names).count(name) > 1]
+    if repeated:
+        raise CornerError(f"corner {', '.join(repeated)} is named more than once.")
     return [known[name] for name in names]
 
 

@@ -64,9 +64,13 @@ PELGROM_SEEDS = {"nfet_01v8_lvt": 11, "pfet_01v8_lvt": 12}
 # SECOND-CHECK LIMITS
 # The sqrt(Id) tangent touches in moderate inversion, where BSIM4's vth is only the
 # parameter of its smoothing function, so the two may differ by the width of moderate
-# inversion, 2 n kT/q (83 mV for n = 1.6 at 27 C). The limit must stay below half the
-# threshold, or a factor of 2 would pass.
-THRESHOLD_WIDTHS = 2.0  # n kT/q
+# inversion, 2 n kT/q. n is held at 1.6 and not taken from the device under test,
+# because the PMOS n at its unit current includes the onset of inversion and would
+# widen the limit with the very error the check looks for.
+THRESHOLD_THERMAL_VOLTAGES = 3.2  # kT/q, 2 n with n = 1.6, 83 mV at 27 C
+# A threshold at half or twice the kit's vth is off by half or all of that vth, so a
+# cap at a quarter of it fails a factor of 2 either way with a margin of 2 or more.
+THRESHOLD_CAP = 0.25  # relative to the kit's vth
 # The sweep keeps VDS = VGS, so its slope adds gds to gm (about 1 % at L of 4 um).
 FACTOR_CHECK_LIMIT = 0.03  # relative
 # A chord through -40 and 125 C meets 0 K about 2.2 times the fit's rms residual
@@ -167,7 +171,8 @@ class Check:
 
     @property
     def passed(self) -> bool:
-        return bool(math.isfinite(self.error) and abs(self.error) <= self.limit)
+        limit_usable = math.isfinite(self.limit) and self.limit > 0
+        return bool(limit_usable and math.isfinite(self.error) and abs(self.error) <= self.limit)
 
     @property
     def verdict(self) -> str:
@@ -386,33 +391,48 @@ def resistor_body_drift(kit: Kit) -> tuple[float, float, float, float, str]:
 
 # SECOND CHECKS
 
-def threshold_check(device, corner, vth, model_vth, factor, temp_c, gate):
-    limit = THRESHOLD_WIDTHS * factor * fits.thermal_voltage(temp_c)
-    reason = f"2 n kT/q with n = {factor:.3g}"
-    if limit >= abs(vth) / 2:
-        limit = abs(vth) / 2
-        reason += ", held at VTH/2 so that a factor of 2 fails"
+def relative_error(value, reference) -> float:
+    # A zero or non-finite reference gives NaN, which no check passes.
+    if reference == 0 or not math.isfinite(reference):
+        return math.nan
+    return value / reference - 1
+
+
+def threshold_check(device, corner, vth, model_vth, temp_c, gate):
+    width = THRESHOLD_THERMAL_VOLTAGES * fits.thermal_voltage(temp_c)
+    cap = THRESHOLD_CAP * model_vth
+    if cap < width:
+        limit, reason = cap, f"{THRESHOLD_CAP:g} times the kit's vth, so that a factor of 2 fails"
+    else:
+        limit, reason = width, f"{THRESHOLD_THERMAL_VOLTAGES:g} kT/q at {temp_c:g} C, the width of moderate inversion"
     method = f"threshold against @m[vth] at VGS = VDS = {gate:.3f} V"
     return Check(device, corner, "threshold", vth, model_vth, vth - model_vth, limit, "V", method), reason
 
 
 def factor_check(device, corner, factor, model_factor, current, temp_c):
     method = f"n against Id/(gm kT/q) at the {current * 1e9:.4g} nA operating point, {temp_c:g} C"
-    check = Check(device, corner, "subthreshold_factor", factor, model_factor, factor / model_factor - 1, FACTOR_CHECK_LIMIT, "relative", method)
+    check = Check(device, corner, "subthreshold_factor", factor, model_factor, relative_error(factor, model_factor),
+                  FACTOR_CHECK_LIMIT, "relative", method)
     return check, "VDS follows VGS in the sweep, so its slope includes gds"
 
 
 def vt0_check(device, corner, vt0, cold, hot):
-    hand = fits.two_point_vt0(cold[0], cold[1], hot[0], hot[1])
     method = f"vt0_1x against the line through {cold[0]:g} C ({cold[1]:.4f} V) and {hot[0]:g} C ({hot[1]:.4f} V)"
+    try:
+        hand = fits.two_point_vt0(cold[0], cold[1], hot[0], hot[1])
+    except fits.FitError as error:
+        return Check(device, corner, "vt0", vt0, math.nan, math.nan, VT0_CHECK_LIMIT, "V", method), str(error)
     check = Check(device, corner, "vt0", vt0, hand, vt0 - hand, VT0_CHECK_LIMIT, "V", method)
     return check, "3 times the rms limit of the fit, for a bowed VGS(T)"
 
 
 def body_check(device, corner, gamma, low, high, two_phi_f):
-    hand = fits.two_point_gamma(low[0], low[1], high[0], high[1], two_phi_f)
     method = f"gamma against the thresholds at VSB {low[0]:.1f} and {high[0]:.1f} V with 2phiF = {two_phi_f:.2f} V"
-    check = Check(device, corner, "body_coefficient", gamma, hand, gamma / hand - 1, BODY_CHECK_LIMIT, "relative", method)
+    try:
+        hand = fits.two_point_gamma(low[0], low[1], high[0], high[1], two_phi_f)
+    except fits.FitError as error:
+        return Check(device, corner, "body_coefficient", gamma, math.nan, math.nan, BODY_CHECK_LIMIT, "relative", method), str(error)
+    check = Check(device, corner, "body_coefficient", gamma, hand, relative_error(gamma, hand), BODY_CHECK_LIMIT, "relative", method)
     return check, "end residuals of 1 mV over the threshold rise"
 
 
@@ -424,13 +444,18 @@ def unit_resistance(length, width, sheet, head_factor, poly_cd):
 
 def resistance_check(device, corner, measured, hand, temp_c):
     method = f"resistance at {temp_c:g} C against the kit's equation at 25 C, rs (l - {LENGTH_LOSS}) / weff + 2 rhead"
-    check = Check(device, corner, "resistance", measured, hand, measured / hand - 1, RESISTANCE_CHECK_LIMIT, "relative", method)
+    check = Check(device, corner, "resistance", measured, hand, relative_error(measured, hand), RESISTANCE_CHECK_LIMIT, "relative", method)
     return check, "voltage terms and head drift well below 1e-3"
 
 
 def header_check(corner, own: dict, library: dict, decks=()):
-    errors = {name: own[name] / library[name] - 1 for name in KIT_CURRENTS}
-    worst = max(errors, key=lambda name: abs(errors[name]))
+    missing = [name for name in KIT_CURRENTS if name not in own or name not in library]
+    if missing:
+        raise ExtractError(f"the kit runs at {corner.name} give no {', '.join(missing)}.")
+    errors = {name: relative_error(own[name], library[name]) for name in KIT_CURRENTS}
+
+    # A NaN error counts as the worst, since it compares false with every other.
+    worst = max(KIT_CURRENTS, key=lambda name: abs(errors[name]) if math.isfinite(errors[name]) else math.inf)
     method = f"{worst} through the header against the kit's .lib section {corner.process}"
     if decks:
         method += f" ({' and '.join(str(deck) for deck in decks)})"
@@ -441,7 +466,7 @@ def header_check(corner, own: dict, library: dict, decks=()):
 def pelgrom_check(device, corner, coefficient, kit_device_value):
     reference = kit_device_value * math.sqrt(2)
     method = "A_pair in mV um against sqrt(2) times the kit's per-device coefficient"
-    check = Check(device, corner, "pelgrom_pair", coefficient * 1e3, reference * 1e3, coefficient / reference - 1,
+    check = Check(device, corner, "pelgrom_pair", coefficient * 1e3, reference * 1e3, relative_error(coefficient, reference),
                   PELGROM_CHECK_LIMIT, "relative", method)
     return check, f"about 3 standard errors of a sigma from {PELGROM_PAIRS} pairs an area"
 
@@ -453,16 +478,10 @@ def where(run: Run, table: str | None = None) -> str:
     return f"{text}, {table}.txt" if table else text
 
 
-def check_row(result: Result, check: Check, reason: str):
+def check_row(result: Result, check: Check, reason: str, place: str = ""):
     result.checks.append(check)
-    result.add(
-        check.device,
-        check.corner,
-        f"check_{check.name}",
-        f"{check.error:.6g}",
-        check.unit,
-        f"{check.method}: {check.value:.6g} against {check.reference:.6g}, limit {check.limit:.3g} ({reason}); {check.verdict}",
-    )
+    source = f"{check.method}: {check.value:.6g} against {check.reference:.6g}, limit {check.limit:.3g} ({reason}); {check.verdict}"
+    result.add(check.device, check.corner, f"check_{check.name}", f"{check.error:.6g}", check.unit, f"{source}; {place}" if place else source)
 
 
 def split_sweep(run: Run, device: Device):
@@ -523,7 +542,7 @@ def analyse_mos(run: Run, device: Device, corner: corners.Corner) -> Result:
                 name, label, "two_phi_f", f"{body.two_phi_f:.3f}", "V",
                 f"2phiF of the straightest line, least rms residual over {grid} (the paper, Section 3); " + where(run),
             )
-            result.add(name, label, "body_fit_rms", f"{body.rms:.6g}", "V", f"rms residual of {equation}")
+            result.add(name, label, "body_fit_rms", f"{body.rms:.6g}", "V", f"rms residual of {equation}; " + where(run, "sweep"))
     else:
         result.fail(name, label, "body_coefficient", "a threshold of the body-bias set is missing")
 
@@ -567,35 +586,36 @@ def analyse_mos(run: Run, device: Device, corner: corners.Corner) -> Result:
         values = [vt0[level][0].vt0 for level in CURRENT_LEVELS]
         result.add(
             name, label, "vt0_spread", f"{max(values) - min(values):.6g}", "V",
-            "largest minus smallest of " + ", ".join(f"vt0_{level:g}x".replace(".", "p") for level in CURRENT_LEVELS),
+            "largest minus smallest of " + ", ".join(f"vt0_{level:g}x".replace(".", "p") for level in CURRENT_LEVELS)
+            + "; " + where(run, "temperature"),
         )
 
     # SECOND CHECKS
-    if 0.0 in thresholds and factor is not None:
+    if 0.0 in thresholds:
         fit, model = thresholds[0.0]
-        check_row(result, *threshold_check(name, label, fit.vth, float(model), factor.factor, corner.temp, fit.vgs))
+        check_row(result, *threshold_check(name, label, fit.vth, float(model), corner.temp, fit.vgs), where(run, "sweep"))
     else:
-        result.fail(name, label, "check_threshold", "the threshold or n is missing, so the check cannot run")
+        result.fail(name, label, "check_threshold", "the threshold is missing, so the check cannot run")
 
     rows = np.flatnonzero(np.isclose(temps, corner.temp))
     if len(rows) != 1:
         raise ExtractError(f"{corner.temp:g} C is not a point of the temperature sweep.")
     model_factor = fits.operating_point_factor(abs(table[rows[0], -2]), abs(table[rows[0], -1]), corner.temp)
     if factor is not None:
-        check_row(result, *factor_check(name, label, factor.factor, model_factor, device.current, corner.temp))
+        check_row(result, *factor_check(name, label, factor.factor, model_factor, device.current, corner.temp), where(run, "temperature"))
     else:
         result.fail(name, label, "check_subthreshold_factor", "n is missing, so the check cannot run")
 
     if 1.0 in vt0:
         fit, vgs = vt0[1.0]
-        check_row(result, *vt0_check(name, label, fit.vt0, (temps[0], vgs[0]), (temps[-1], vgs[-1])))
+        check_row(result, *vt0_check(name, label, fit.vt0, (temps[0], vgs[0]), (temps[-1], vgs[-1])), where(run, "temperature"))
     else:
         result.fail(name, label, "check_vt0", "vt0_1x is missing, so the check cannot run")
 
     if body is not None:
         low, high = min(thresholds), max(thresholds)
         ends = ((low, thresholds[low][0].vth), (high, thresholds[high][0].vth))
-        check_row(result, *body_check(name, label, body.gamma, *ends, body.two_phi_f))
+        check_row(result, *body_check(name, label, body.gamma, *ends, body.two_phi_f), where(run, "sweep"))
     else:
         result.fail(name, label, "check_body_coefficient", "the body coefficient is missing, so the check cannot run")
     return result
@@ -631,7 +651,7 @@ def analyse_pelgrom(run: Run, device: Device, corner: corners.Corner, kit: Kit) 
     )
     value, source = device_mismatch(kit, name)
     result.add(name, label, "pelgrom_device_kit", f"{value * 1e3:.6g}", "mV um", f"sw_mm_vth0_sky130_fd_pr__{name}, per device, {source}")
-    check_row(result, *pelgrom_check(name, label, fit.coefficient, value))
+    check_row(result, *pelgrom_check(name, label, fit.coefficient, value), where(run))
     return result
 
 
@@ -654,7 +674,7 @@ def analyse_resistor(run: Run, device: Device, corner: corners.Corner, kit: Kit)
     sheet, head, poly_cd = (run.values[key] for key in ("sheet_resistance", "head_factor", "poly_cd"))
     hand = unit_resistance(device.l, device.w, sheet, head, poly_cd)
     nearest = min(measured, key=lambda temp: abs(temp - TNOM))
-    check_row(result, *resistance_check(name, label, measured[nearest], hand, nearest))
+    check_row(result, *resistance_check(name, label, measured[nearest], hand, nearest), where(run, "temperature"))
 
     try:
         drift = fits.resistor_drift(temps, resistance, TNOM)
@@ -715,7 +735,8 @@ def write_note(path: Path, rows, checks, failures, chosen_corners, timing: dict,
         timing=timing,
         levels=CURRENT_LEVELS,
         limits={
-            "threshold": THRESHOLD_WIDTHS,
+            "threshold": THRESHOLD_THERMAL_VOLTAGES,
+            "threshold_cap": THRESHOLD_CAP,
             "factor": FACTOR_CHECK_LIMIT,
             "vt0": VT0_CHECK_LIMIT,
             "body": BODY_CHECK_LIMIT,
@@ -743,7 +764,10 @@ def analyse(runs, kit, chosen_corners, devices) -> Result:
         if corner.name == HEADER_CORNER:
             own, library = runs.get(("kit", corner.name, "header")), runs.get(("kit", corner.name, "library"))
             if own and library:
-                check_row(result, *header_check(corner, own.values, library.values, (own.deck, library.deck)))
+                try:
+                    check_row(result, *header_check(corner, own.values, library.values, (own.deck, library.deck)))
+                except ExtractError as error:
+                    result.fail("kit", corner.name, "check_model_header", str(error))
             else:
                 result.fail("kit", corner.name, "check_model_header", "a kit run is missing, so the check cannot run")
         for name in devices:
@@ -783,6 +807,10 @@ def time_per_point(kit, devices, chosen_corners, count: int, workers: int, build
     return {"points_sampled": count, "seconds": seconds, "device": device.name, "corner": corner.name}
 
 
+def covers_everything(devices, chosen_corners, every_corner) -> bool:
+    return set(devices) == set(DEVICES) and {corner.name for corner in chosen_corners} == {corner.name for corner in every_corner}
+
+
 def extract(corner_names=None, device_names=None, workers: int = 2, per_point: int = 0, note: Path | None = None,
             table: Path = TABLE, build: Path = BUILD, command: str = "gurvtr extract", report=print) -> int:
     start = time.perf_counter()
@@ -792,11 +820,14 @@ def extract(corner_names=None, device_names=None, workers: int = 2, per_point: i
     unknown = [name for name in devices if name not in DEVICES]
     if unknown:
         raise ExtractError(f"unknown device {', '.join(unknown)}; gurvtr extract knows {', '.join(DEVICES)}.")
+    repeated = sorted({name for name in devices if devices.count(name) > 1})
+    if repeated:
+        raise ExtractError(f"device {', '.join(repeated)} is named more than once in --devices.")
     if workers < 1:
         raise ExtractError(f"--jobs must be 1 or more, not {workers}.")
     if per_point < 0:
         raise ExtractError(f"--time-per-point must be 0 or more, not {per_point}.")
-    if note is not None and (set(devices) != set(DEVICES) or len(chosen_corners) != len(corners.read())):
+    if note is not None and not covers_everything(devices, chosen_corners, corners.read()):
         raise ExtractError(f"{note} is written only from a run of every device and corner.")
 
     jobs = plan(kit, devices, chosen_corners, build)

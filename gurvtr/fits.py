@@ -161,6 +161,11 @@ def body_coefficient(vsb, vth, grid) -> BodyEffect:
 
 
 def two_point_gamma(vsb_low, vth_low, vsb_high, vth_high, two_phi_f) -> float:
+    if not (two_phi_f > 0 and 0 <= vsb_low < vsb_high):
+        raise FitError(
+            f"two-point gamma: needs 2phiF above 0 and 0 <= VSB low < VSB high, "
+            f"not 2phiF = {two_phi_f:g} V and VSB {vsb_low:g} to {vsb_high:g} V."
+        )
     rise = np.sqrt(two_phi_f + vsb_high) - np.sqrt(two_phi_f + vsb_low)
     return float((vth_high - vth_low) / rise)
 
@@ -226,6 +231,8 @@ def zero_kelvin(temp_c, vgs) -> ZeroKelvin:
 
 
 def two_point_vt0(temp_low, vgs_low, temp_high, vgs_high) -> float:
+    if not temp_low < temp_high:
+        raise FitError(f"two-point VT0: the temperatures {temp_low:g} and {temp_high:g} C do not ascend.")
     low = temp_low + ZERO_CELSIUS
     high = temp_high + ZERO_CELSIUS
     slope = (vgs_high - vgs_low) / (high - low)

@@ -44,3 +44,25 @@ def test_netlist_refuses_bad(tmp_path, monkeypatch):
 def test_netlist_missing(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     assert main(["netlist"]) == 1
+
+
+def test_extract_refuses_repeated_corner(tmp_path, capsys):
+    note = tmp_path / "devices.md"
+    assert main(["extract", "--corners", "tt", "tt", "tt", "tt", "tt", "--note", str(note)]) == 1
+    assert "gurvtr extract: corner tt is named more than once" in capsys.readouterr().err
+    assert not note.exists()
+
+
+def test_extract_refuses_repeated_device(capsys):
+    assert main(["extract", "--corners", "tt", "--devices", "pfet_01v8_lvt", "pfet_01v8_lvt"]) == 1
+    assert "gurvtr extract: device pfet_01v8_lvt is named more than once" in capsys.readouterr().err
+
+
+def test_extract_refuses_misspelt_corner_key(tmp_path, monkeypatch, capsys):
+    limits = tmp_path / "signoff" / "vtref.limits.toml"
+    limits.parent.mkdir()
+    limits.write_text((CASES / "corners_misspelt_key.toml").read_text())
+    monkeypatch.chdir(tmp_path)
+    assert main(["extract", "--corners", "tt"]) == 1
+    assert not (tmp_path / "build").exists()
+    assert "has the unknown key rse" in capsys.readouterr().err

@@ -9,6 +9,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 # Each known failure is a row of signoff/pending. strict makes the case fail once
 # it passes, so the row must then be dropped.
 MISSES = {
+    ("threshold", "pfet_01v8_lvt", "tt"): "miss:extract_pfet_threshold_tt",
     ("threshold", "pfet_01v8_lvt", "ff_hot"): "miss:extract_pfet_threshold_hot",
     ("threshold", "pfet_01v8_lvt", "fs_hot"): "miss:extract_pfet_threshold_hot",
     **{("body_coefficient", "pfet_01v8_lvt", corner): "miss:extract_pfet_body_coefficient" for corner in CORNERS},

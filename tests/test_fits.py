@@ -170,6 +170,12 @@ def test_two_point_gamma():
     assert fits.two_point_gamma(VSB[2], vth[2], VSB[5], vth[5], 0.7) == pytest.approx(0.35)
 
 
+@pytest.mark.parametrize("low, high, two_phi_f", [(0.8, 0.0, 0.7), (0.4, 0.4, 0.7), (-0.1, 0.8, 0.7), (0.0, 0.8, 0.0), (0.0, 0.8, math.nan)])
+def test_two_point_gamma_refuses(low, high, two_phi_f):
+    with pytest.raises(FitError, match="two-point gamma"):
+        fits.two_point_gamma(low, 0.43, high, 0.56, two_phi_f)
+
+
 # SUBTHRESHOLD FACTOR
 
 def exponential_sweep(factor, temp_c=27.0, gate=GATE):
@@ -259,6 +265,12 @@ def test_zero_kelvin_known_answer():
 def test_two_point_vt0():
     vgs = linear_vgs(TEMPS)
     assert fits.two_point_vt0(TEMPS[0], vgs[0], TEMPS[-1], vgs[-1]) == pytest.approx(0.63)
+
+
+@pytest.mark.parametrize("low, high", [(125.0, -40.0), (27.0, 27.0), (math.nan, 125.0)])
+def test_two_point_vt0_refuses(low, high):
+    with pytest.raises(FitError, match="do not ascend"):
+        fits.two_point_vt0(low, 0.46, high, 0.34)
 
 
 @pytest.mark.parametrize("count, passes", [(fits.MIN_TEMPERATURES - 1, False), (fits.MIN_TEMPERATURES, True)])

@@ -74,7 +74,7 @@ The threshold, n, VT0, body coefficient and unit resistance are compared at one 
 The limits, and why each is what it is:
 
 - model_header: the header that `gurvtr extract` builds for tt must give the same currents in one NMOS unit, one PMOS unit and one resistor unit as the kit's `.lib` section tt, within 1e-9. The other corners have no kit section with the same resistor and capacitor levels.
-- threshold: the intercept is compared with BSIM4's vth (@m[vth]) at the bias of the steepest point, in volts. The tangent touches in moderate inversion, and BSIM4's vth is the parameter of its own smoothing function, so the two may differ by the width of moderate inversion. The limit is {{ "%g" % limits.threshold }} n kT/q with the n of the same device and corner, and never more than half the threshold, so that a factor of 2 still fails.
+- threshold: the intercept is compared with BSIM4's vth (@m[vth]) at the bias of the steepest point, in volts. The tangent touches in moderate inversion, and BSIM4's vth is the parameter of its own smoothing function, so the two may differ by the width of moderate inversion. The limit is {{ "%g" % limits.threshold }} kT/q at the temperature of the corner (2 n kT/q with n held at {{ "%g" % (limits.threshold / 2) }}), and never more than {{ "%g" % limits.threshold_cap }} times the kit's vth, so a threshold at half or twice the kit's vth fails with a margin of 2 or more. The n of the device under test is not used, because the PMOS n at its unit current includes the onset of inversion and would widen the limit with the error the check looks for.
 - subthreshold_factor: n is compared with Id/(gm kT/q) at the operating point of the constant-current diode, as a relative error within {{ "%g" % (limits.factor * 100) }} %. The diode sweep moves VDS with VGS, so its slope includes gds, about 1 % of gm at these lengths.
 - vt0: the fitted VT0 at the unit current is compared with the line through the -40 and 125 C values alone, within {{ "%g" % (limits.vt0 * 1e3) }} mV. When VGS(T) bows, the chord meets 0 K about 2.2 times the fit's rms residual away from the least-squares line, and the fit allows {{ "%g" % (fits.ZERO_KELVIN_RMS_LIMIT * 1e3) }} mV rms.
 - body_coefficient: gamma is compared with the rise of the threshold from the lowest to the highest VSB over the rise of sqrt(2phiF + VSB), as a relative error within {{ "%g" % (limits.body * 100) }} %. Both use the same thresholds, so they differ only by the line's residual at the two ends.
@@ -113,7 +113,7 @@ Where the body coefficient is missing, the thresholds are straighter in VSB than
 {% endif %}
 {% if checks | selectattr("name", "equalto", "threshold") | rejectattr("passed") | list %}
 
-Where the threshold check fails, the kit's vth and the square-root intercept part by more than the width of moderate inversion. The limit is not widened for it, because a wider limit would also pass a threshold off by a factor of 2.
+Where the threshold check fails, the kit's vth and the square-root intercept part by more than the width of moderate inversion, or by more than {{ "%g" % limits.threshold_cap }} times the kit's vth. The limit is not widened to pass these cases, so the figures stay open.
 {% endif %}
 {% else %}
 Every figure was found and every second check passed in this run.

@@ -48,7 +48,7 @@ Simulations run ngspice in batch mode with one thread, each in its own folder un
     gurvtr extract
     gurvtr extract --corners tt ss_cold --devices nfet_01v8_lvt --jobs 2
 
-Each device and corner is one ngspice process whose control block sweeps the gate, the body bias and the temperature, and the Pelgrom pairs are one more process for each transistor at tt. Two short runs at tt hold the model header that `gurvtr extract` builds against the kit's `.lib` section. The runs go through a pool of `--jobs` workers (2 by default). The threshold, body coefficient, n, VT0, Pelgrom coefficient and unit resistance are each compared with a second simulation or a hand calculation, and the command exits with status 1 when a fit cannot be trusted or a check is out of its limit. The methods, the limits of the checks and the latest results are in `doc/devices.md`. Today it exits with status 1, because the pfet_01v8_lvt threshold check fails at ff_hot and fs_hot and no pfet_01v8_lvt body coefficient is found. Both stay listed in `signoff/pending`, and `tests/test_extract_run.py` runs every check of a full extraction with these cases marked as expected failures.
+Each device and corner is one ngspice process whose control block sweeps the gate, the body bias and the temperature, and the Pelgrom pairs are one more process for each transistor at tt. Two short runs at tt hold the model header that `gurvtr extract` builds against the kit's `.lib` section. The runs go through a pool of `--jobs` workers (2 by default). The threshold, body coefficient, n, VT0, Pelgrom coefficient and unit resistance are each compared with a second simulation or a hand calculation, and the command exits with status 1 when a fit cannot be trusted or a check is out of its limit. The methods, the limits of the checks and the latest results are in `doc/devices.md`. Today it exits with status 1, because the pfet_01v8_lvt threshold check fails at tt, ff_hot and fs_hot and no pfet_01v8_lvt body coefficient is found. Both stay listed in `signoff/pending`, and `tests/test_extract_run.py` runs every check of a full extraction with these cases marked as expected failures.
 
 ## Sign-off
 

@@ -73,45 +73,45 @@ The threshold, n, VT0, body coefficient and unit resistance are compared at one 
 | check | device | corner | figure | reference | error | limit | result |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | model_header | kit | tt | 1.637e-06 | 1.637e-06 | +0 | 1e-09 | pass |
-| threshold | nfet_01v8_lvt | tt | 0.428 | 0.4462 | -0.0182 | 0.0832 | pass |
+| threshold | nfet_01v8_lvt | tt | 0.428 | 0.4462 | -0.0182 | 0.0828 | pass |
 | subthreshold_factor | nfet_01v8_lvt | tt | 1.608 | 1.621 | -0.00782 | 0.03 | pass |
 | vt0 | nfet_01v8_lvt | tt | 0.6308 | 0.6339 | -0.00311 | 0.006 | pass |
 | body_coefficient | nfet_01v8_lvt | tt | 0.3374 | 0.3369 | +0.00133 | 0.03 | pass |
 | pelgrom_pair | nfet_01v8_lvt | tt | 7.087 | 7.716 | -0.0815 | 0.15 | pass |
-| threshold | pfet_01v8_lvt | tt | 0.5776 | 0.4391 | +0.138 | 0.162 | pass |
+| threshold | pfet_01v8_lvt | tt | 0.5776 | 0.4391 | +0.138 | 0.0828 | FAIL |
 | subthreshold_factor | pfet_01v8_lvt | tt | 3.136 | 3.144 | -0.00258 | 0.03 | pass |
 | vt0 | pfet_01v8_lvt | tt | 1.066 | 1.067 | -0.000702 | 0.006 | pass |
 | pelgrom_pair | pfet_01v8_lvt | tt | 14.3 | 15.4 | -0.0715 | 0.15 | pass |
 | resistance | res_xhigh_po_0p69 | tt | 1.93e+04 | 1.93e+04 | -8.74e-06 | 0.001 | pass |
-| threshold | nfet_01v8_lvt | ss_cold | 0.5057 | 0.5231 | -0.0174 | 0.0729 | pass |
+| threshold | nfet_01v8_lvt | ss_cold | 0.5057 | 0.5231 | -0.0174 | 0.0643 | pass |
 | subthreshold_factor | nfet_01v8_lvt | ss_cold | 1.814 | 1.83 | -0.00844 | 0.03 | pass |
 | vt0 | nfet_01v8_lvt | ss_cold | 0.6509 | 0.654 | -0.00312 | 0.006 | pass |
 | body_coefficient | nfet_01v8_lvt | ss_cold | 0.3177 | 0.3171 | +0.00183 | 0.03 | pass |
-| threshold | pfet_01v8_lvt | ss_cold | 0.7246 | 0.6644 | +0.0602 | 0.132 | pass |
+| threshold | pfet_01v8_lvt | ss_cold | 0.7246 | 0.6644 | +0.0602 | 0.0643 | pass |
 | subthreshold_factor | pfet_01v8_lvt | ss_cold | 3.285 | 3.292 | -0.00209 | 0.03 | pass |
 | vt0 | pfet_01v8_lvt | ss_cold | 1.149 | 1.15 | -0.000855 | 0.006 | pass |
 | resistance | res_xhigh_po_0p69 | ss_cold | 2.219e+04 | 2.219e+04 | -8.57e-06 | 0.001 | pass |
-| threshold | nfet_01v8_lvt | ff_hot | 0.3364 | 0.3431 | -0.00672 | 0.102 | pass |
+| threshold | nfet_01v8_lvt | ff_hot | 0.3364 | 0.3431 | -0.00672 | 0.0858 | pass |
 | subthreshold_factor | nfet_01v8_lvt | ff_hot | 1.484 | 1.496 | -0.00817 | 0.03 | pass |
 | vt0 | nfet_01v8_lvt | ff_hot | 0.6107 | 0.6138 | -0.0031 | 0.006 | pass |
 | body_coefficient | nfet_01v8_lvt | ff_hot | 0.3705 | 0.3702 | +0.000931 | 0.03 | pass |
-| threshold | pfet_01v8_lvt | ff_hot | 0.4089 | 0.152 | +0.257 | 0.195 | FAIL |
+| threshold | pfet_01v8_lvt | ff_hot | 0.4089 | 0.152 | +0.257 | 0.038 | FAIL |
 | subthreshold_factor | pfet_01v8_lvt | ff_hot | 2.835 | 2.87 | -0.012 | 0.03 | pass |
 | vt0 | pfet_01v8_lvt | ff_hot | 0.9833 | 0.9838 | -0.00051 | 0.006 | pass |
 | resistance | res_xhigh_po_0p69 | ff_hot | 1.641e+04 | 1.641e+04 | -8.98e-06 | 0.001 | pass |
-| threshold | nfet_01v8_lvt | sf_cold | 0.4591 | 0.474 | -0.0149 | 0.0726 | pass |
+| threshold | nfet_01v8_lvt | sf_cold | 0.4591 | 0.474 | -0.0149 | 0.0643 | pass |
 | subthreshold_factor | nfet_01v8_lvt | sf_cold | 1.808 | 1.823 | -0.00856 | 0.03 | pass |
 | vt0 | nfet_01v8_lvt | sf_cold | 0.6027 | 0.6058 | -0.0031 | 0.006 | pass |
 | body_coefficient | nfet_01v8_lvt | sf_cold | 0.3204 | 0.3198 | +0.00196 | 0.03 | pass |
-| threshold | pfet_01v8_lvt | sf_cold | 0.7599 | 0.7247 | +0.0352 | 0.129 | pass |
+| threshold | pfet_01v8_lvt | sf_cold | 0.7599 | 0.7247 | +0.0352 | 0.0643 | pass |
 | subthreshold_factor | pfet_01v8_lvt | sf_cold | 3.2 | 3.207 | -0.00202 | 0.03 | pass |
 | vt0 | pfet_01v8_lvt | sf_cold | 1.204 | 1.205 | -0.00104 | 0.006 | pass |
 | resistance | res_xhigh_po_0p69 | sf_cold | 1.641e+04 | 1.641e+04 | -8.98e-06 | 0.001 | pass |
-| threshold | nfet_01v8_lvt | fs_hot | 0.3847 | 0.3922 | -0.00748 | 0.102 | pass |
+| threshold | nfet_01v8_lvt | fs_hot | 0.3847 | 0.3922 | -0.00748 | 0.098 | pass |
 | subthreshold_factor | nfet_01v8_lvt | fs_hot | 1.489 | 1.501 | -0.00785 | 0.03 | pass |
 | vt0 | nfet_01v8_lvt | fs_hot | 0.6589 | 0.662 | -0.00312 | 0.006 | pass |
 | body_coefficient | nfet_01v8_lvt | fs_hot | 0.3708 | 0.3705 | +0.000935 | 0.03 | pass |
-| threshold | pfet_01v8_lvt | fs_hot | 0.3965 | 0.08543 | +0.311 | 0.198 | FAIL |
+| threshold | pfet_01v8_lvt | fs_hot | 0.3965 | 0.08543 | +0.311 | 0.0214 | FAIL |
 | subthreshold_factor | pfet_01v8_lvt | fs_hot | 2.914 | 2.999 | -0.0284 | 0.03 | pass |
 | vt0 | pfet_01v8_lvt | fs_hot | 0.9248 | 0.9249 | -0.000145 | 0.006 | pass |
 | resistance | res_xhigh_po_0p69 | fs_hot | 2.219e+04 | 2.219e+04 | -8.57e-06 | 0.001 | pass |
@@ -119,7 +119,7 @@ The threshold, n, VT0, body coefficient and unit resistance are compared at one 
 The limits, and why each is what it is:
 
 - model_header: the header that `gurvtr extract` builds for tt must give the same currents in one NMOS unit, one PMOS unit and one resistor unit as the kit's `.lib` section tt, within 1e-9. The other corners have no kit section with the same resistor and capacitor levels.
-- threshold: the intercept is compared with BSIM4's vth (@m[vth]) at the bias of the steepest point, in volts. The tangent touches in moderate inversion, and BSIM4's vth is the parameter of its own smoothing function, so the two may differ by the width of moderate inversion. The limit is 2 n kT/q with the n of the same device and corner, and never more than half the threshold, so that a factor of 2 still fails.
+- threshold: the intercept is compared with BSIM4's vth (@m[vth]) at the bias of the steepest point, in volts. The tangent touches in moderate inversion, and BSIM4's vth is the parameter of its own smoothing function, so the two may differ by the width of moderate inversion. The limit is 3.2 kT/q at the temperature of the corner (2 n kT/q with n held at 1.6), and never more than 0.25 times the kit's vth, so a threshold at half or twice the kit's vth fails with a margin of 2 or more. The n of the device under test is not used, because the PMOS n at its unit current includes the onset of inversion and would widen the limit with the error the check looks for.
 - subthreshold_factor: n is compared with Id/(gm kT/q) at the operating point of the constant-current diode, as a relative error within 3 %. The diode sweep moves VDS with VGS, so its slope includes gds, about 1 % of gm at these lengths.
 - vt0: the fitted VT0 at the unit current is compared with the line through the -40 and 125 C values alone, within 6 mV. When VGS(T) bows, the chord meets 0 K about 2.2 times the fit's rms residual away from the least-squares line, and the fit allows 2 mV rms.
 - body_coefficient: gamma is compared with the rise of the threshold from the lowest to the highest VSB over the rise of sqrt(2phiF + VSB), as a relative error within 3 %. Both use the same thresholds, so they differ only by the line's residual at the two ends.
@@ -128,10 +128,10 @@ The limits, and why each is what it is:
 
 ## Run time
 
-This run made 19 ngspice runs, 2 at a time with one thread each, and took 8.5 s from finding the kit to the last fit. Done as one ngspice process for every bias or temperature point and every Monte Carlo sample, the same work is 35292 runs.
-We timed 40 such single-point runs (nfet_01v8_lvt at tt, 2 at a time), which took 5.6 s. Scaled to every point, and not run in full, the whole work would take about 1.4 h.
+This run made 19 ngspice runs, 2 at a time with one thread each, and took 8.8 s from finding the kit to the last fit. Done as one ngspice process for every bias or temperature point and every Monte Carlo sample, the same work is 35292 runs.
+We timed 40 such single-point runs (nfet_01v8_lvt at tt, 2 at a time), which took 4.2 s. Scaled to every point, and not run in full, the whole work would take about 1.0 h.
 
-Loading the models through the kit's `.lib` section is slow. The two kit runs of this extraction took 0.3 s with the includes of `gurvtr extract` and 4.6 s through `.lib`, so every deck, the single-point ones included, loads the models through the includes.
+Loading the models through the kit's `.lib` section is slow. The two kit runs of this extraction took 0.3 s with the includes of `gurvtr extract` and 5.8 s through `.lib`, so every deck, the single-point ones included, loads the models through the includes.
 
 ## Open items
 
@@ -147,9 +147,10 @@ The following figures could not be found or failed their check in this run, and 
 - pfet_01v8_lvt at sf_cold, check_body_coefficient: the body coefficient is missing, so the check cannot run
 - pfet_01v8_lvt at fs_hot, body_coefficient: body coefficient: the straightest line is at 2phiF = 1.5 V, the edge of the grid (0.3 to 1.5 V). dVTH/dVSB rises from 0.0404 to 0.0916 over the sweep.
 - pfet_01v8_lvt at fs_hot, check_body_coefficient: the body coefficient is missing, so the check cannot run
-- pfet_01v8_lvt at ff_hot, check threshold: 0.4089 against 0.152, error +0.257 beyond 0.195.
-- pfet_01v8_lvt at fs_hot, check threshold: 0.3965 against 0.08543, error +0.311 beyond 0.198.
+- pfet_01v8_lvt at tt, check threshold: 0.5776 against 0.4391, error +0.138 beyond 0.0828.
+- pfet_01v8_lvt at ff_hot, check threshold: 0.4089 against 0.152, error +0.257 beyond 0.038.
+- pfet_01v8_lvt at fs_hot, check threshold: 0.3965 against 0.08543, error +0.311 beyond 0.0214.
 
 Where the body coefficient is missing, the thresholds are straighter in VSB than sqrt(2phiF + VSB) is for any 2phiF of the grid, and at the warmer corners dVTH/dVSB even grows with VSB. The best value therefore runs off the top of the grid. The grid is not extended, because 2phiF cannot exceed about 1.1 V in silicon and its top already lies above that, so the figure stays open.
 
-Where the threshold check fails, the kit's vth and the square-root intercept part by more than the width of moderate inversion. The limit is not widened for it, because a wider limit would also pass a threshold off by a factor of 2.
+Where the threshold check fails, the kit's vth and the square-root intercept part by more than the width of moderate inversion, or by more than 0.25 times the kit's vth. The limit is not widened to pass these cases, so the figures stay open.
