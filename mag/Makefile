@@ -1,20 +1,18 @@
 # Cell layouts from the Magic generators, GDS into build/gds
-MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 GDS = ../build/gds
 CELLS = vtref_pair vtref_res
+PYTHON_EXE ?= python3
 
 all: $(CELLS:%=$(GDS)/%.gds)
 
-# each generator writes $(GDS)/CELL.gds and exits; a missing file afterwards is a failure
-$(GDS)/%.gds: %.tcl
-	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	mkdir -p $(GDS)
-	rm -f $@
-	$(MAGIC) $< < /dev/null > $(GDS)/$*.magic.log 2>&1 || { tail -n 30 $(GDS)/$*.magic.log; exit 1; }
-	@test -s $@ || { tail -n 30 $(GDS)/$*.magic.log; echo "$@ was not written"; exit 1; }
+$(GDS)/%.gds: %.tcl magic_build.sh
+	sh magic_build.sh $< $@
+
+# centroids of R1 and the R2 sections, read back from the built GDS
+centroids: $(GDS)/vtref_res.gds
+	$(PYTHON_EXE) res_centroids.py $<
 
 clean:
-	rm -f $(CELLS:%=$(GDS)/%.gds)
+	rm -f $(CELLS:%=$(GDS)/%.gds) $(CELLS:%=$(GDS)/%.magic.log) $(CELLS:%=$(GDS)/%.magic.err)
 
-.PHONY: all clean
+.PHONY: all centroids clean

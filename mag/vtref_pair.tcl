@@ -220,6 +220,12 @@ proc draw_ports {} {
 }
 
 # BUILD
+# The kit generator draws in internal units and shrinks its contacts below the
+# rules when microns are set. A box must exist first, or Magic complains on
+# stderr.
+units internal
+load vtref_pair_unit -silent
+box values 0 0 0 0
 build_unit
 
 load vtref_pair -silent
@@ -230,6 +236,5 @@ draw_trunks
 draw_ports
 
 select top cell
-file mkdir ../build/gds
-gds write ../build/gds/vtref_pair.gds
+gds write $env(GDS_OUT)
 quit -noprompt

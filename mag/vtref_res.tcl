@@ -4,9 +4,13 @@ set unit_w 0.69
 set pitch_x 1.5
 set row_channel 1.0
 set columns 51
-set r1_slots {2 7 13 18 24 30 35 41 46}
 
-set track_w 0.34
+set track_w 0.3
+set track_pitch 0.56
+set track_start 0.4   ;# unit outline to the first track centre
+set track_space 0.75  ;# least centre distance between segment ends on one track
+set jog_w 0.3
+set m1_pad 0.32
 set m3_w 0.3
 set via1_size 0.26
 set via2_size 0.28
@@ -17,6 +21,20 @@ set ring_diff_w 0.57
 set ring_metal_w 0.37
 set contact_w 0.17
 set edge_overhang 0.5
+
+# PLACEMENT
+# Offsets count columns from the centre column. Each column holds two units of
+# one chain in series, one in each row, so every full column is centred on the
+# channel between the rows. R1 and R2 units 1 to 48 take mirror places about
+# the centre column, and the tap columns take the odd offsets from the centre
+# outwards, one side and then two at a time on alternate sides. Tap columns
+# alternate with other columns because each of their 32 taps needs a riser gap
+# close by.
+set centre [expr {($columns - 1) / 2}]
+set r1_offsets {-22 -16 -10 -4 0 4 10 16 22}
+set tap_offsets {-1 1 3 -3 -5 5 7 -7 -9 9 11 -11 -13 13 15 -15}
+set below_t0 49   ;# R2 units from n3 up to t0
+set taps 32
 
 # DRAWING HELPERS
 # Coordinates are in um, rounded to the 5 nm grid.
@@ -29,7 +47,8 @@ proc set_box {x1 y1 x2 y2} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    set_box $x1 $y1 $x2 $y2
+    set_box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
     paint $layer
 }
 
@@ -43,34 +62,36 @@ proc column_x {column} {
     return [expr {$column * $::pitch_x}]
 }
 
+# gap g lies between columns g - 1 and g
+proc gap_x {gap} {
+    return [expr {($gap - 0.5) * $::pitch_x}]
+}
+
 proc row_y {row} {
     return [expr {$row * $::pitch_y}]
 }
 
-proc other {side} {
-    return [expr {$side eq "top" ? "bot" : "top"}]
+proc via1_at {x y} {
+    square metal1 $x $y $::m1_pad
+    square via1 $x $y $::via1_size
+    square metal2 $x $y $::pad_size
 }
 
-proc head_span {row side} {
-    set y [row_y $row]
-    if {$side eq "top"} {
-        return [list [expr {$y + $::head_inner}] [expr {$y + $::head_outer}]]
-    }
-    return [list [expr {$y - $::head_outer}] [expr {$y - $::head_inner}]]
-}
-
-# R2 links use the m2 track nearer the body, R1 links the outer one
-proc track_y {row side net} {
-    set sign [expr {$side eq "top" ? 1 : -1}]
-    if {$net eq "r2"} {
-        set offset [expr {$::head_inner + 0.5}]
-    } else {
-        set offset [expr {$::head_outer - 0.5}]
-    }
-    return [expr {[row_y $row] + $sign * $offset}]
+proc via2_at {x y} {
+    square via2 $x $y $::via2_size
+    square metal2 $x $y $::pad_size
+    square metal3 $x $y $::pad_size
 }
 
 # UNIT CELL
+# The kit generator draws in internal units and shrinks its contacts below the
+# rules when microns are set, so the unit is made before the units change. A
+# box must exist first, or Magic complains on stderr.
+units internal
+cellname create vtref_res
+load vtref_res
+box values 0 0 0 0
+
 # The kit generator shortens the drawn body by 0.08 um at each end, and the
 # extractor adds 0.16 um back, so the unit extracts at exactly l.
 set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p69 \
@@ -89,8 +110,51 @@ set unit_half_w $unit_x2
 set unit_half_h $unit_y2
 set pitch_y [expr {2 * $unit_half_h + $row_channel}]
 set head_w [expr {$head_x2 - $head_x1}]
+set channel_y [expr {$unit_half_h + $row_channel / 2.0}]
 
-cellname create vtref_res
+# CHAIN ORDER
+proc offset_columns {offsets} {
+    return [lmap offset $offsets {expr {$::centre + $offset}}]
+}
+
+set chain(r1) [offset_columns $r1_offsets]
+set tap_columns [offset_columns $tap_offsets]
+set left {}
+set right {}
+for {set column 1} {$column < $columns - 1} {incr column} {
+    if {$column in $chain(r1) || $column in $tap_columns} {
+        continue
+    }
+    if {$column < $centre} {
+        lappend left $column
+    } else {
+        lappend right $column
+    }
+}
+set chain(r2) [concat $left $right $tap_columns]
+
+if {[llength $chain(r1)] != 9 || [llength $chain(r2)] != 40} {
+    error "the chains hold [llength $chain(r1)] and [llength $chain(r2)] columns, not 9 and 40"
+}
+if {$below_t0 != 2 * [llength $left] + 2 * [llength $right] + 1} {
+    error "t0 does not fall in the first tap column"
+}
+
+# An odd chain column runs up from row 0 and an even one down from row 1, so
+# links alternate between the two outer regions.
+proc entry_region {index} {
+    return [expr {$index % 2 ? "bot" : "top"}]
+}
+
+proc exit_region {index} {
+    return [expr {$index % 2 ? "top" : "bot"}]
+}
+
+proc column_rows {index} {
+    return [expr {$index % 2 ? {0 1} : {1 0}}]
+}
+
+# UNITS
 load vtref_res
 
 proc place_unit {name row column} {
@@ -102,69 +166,175 @@ proc place_unit {name row column} {
     identify $name
 }
 
-# CHAIN ORDER
-# Row 0 is at the bottom. R2 runs left to right in row 0 and back in row 1,
-# so every tap lies in row 1 next to the top edge. R1 runs the other way.
-set r1_columns {}
-set r2_columns {}
-for {set slot 0} {$slot < $columns - 2} {incr slot} {
-    if {$slot in $r1_slots} {
-        lappend r1_columns [expr {$slot + 1}]
-    } else {
-        lappend r2_columns [expr {$slot + 1}]
-    }
-}
-
-set chain(r2) {}
-foreach column $r2_columns { lappend chain(r2) [list 0 $column] }
-foreach column [lreverse $r2_columns] { lappend chain(r2) [list 1 $column] }
-set chain(r1) {}
-foreach column $r1_columns { lappend chain(r1) [list 1 $column] }
-foreach column [lreverse $r1_columns] { lappend chain(r1) [list 0 $column] }
-
-# Entry and exit heads alternate along a chain. Both chains enter on a top
-# head, which brings each row change onto the inner heads.
-proc walk_chain {net} {
-    set side top
-    set last_row [lindex $::chain($net) 0 0]
-    set heads {}
-    foreach unit $::chain($net) {
-        lassign $unit row column
-        if {$row != $last_row} {
-            set side [other $side]
-        }
-        lappend heads [list $row $column $side [other $side]]
-        set side [other $side]
-        set last_row $row
-    }
-    return $heads
-}
-set heads(r2) [walk_chain r2]
-set heads(r1) [walk_chain r1]
-
-# PLACEMENT
 foreach net {r1 r2} {
+    set unit 0
     set index 0
-    foreach unit $chain($net) {
+    foreach column $chain($net) {
         incr index
-        place_unit [string toupper $net]_$index {*}$unit
+        foreach row [column_rows $index] {
+            incr unit
+            place_unit [string toupper $net]_$unit $row $column
+        }
     }
 }
 
-set index 0
-foreach row {0 1} {
-    foreach column [list 0 [expr {$columns - 1}]] {
-        incr index
-        place_unit RD$index $row $column
+set unit 0
+foreach column [list 0 [expr {$columns - 1}]] {
+    foreach row {0 1} {
+        incr unit
+        place_unit RD$unit $row $column
     }
 }
+
+# NODES
+# A link joins the exit head of one chain column to the entry head of the next.
+# Tap k follows R2 unit below_t0 + k, which is either the bridge in the middle
+# of a column or the exit of a column.
+set links {}
+foreach net {r1 r2} {
+    set count [llength $chain($net)]
+    for {set index 1} {$index < $count} {incr index} {
+        set from [lindex $chain($net) [expr {$index - 1}]]
+        set to [lindex $chain($net) $index]
+        lappend links [list $net $index [exit_region $index] \
+            [expr {min($from, $to)}] [expr {max($from, $to)}]]
+    }
+}
+
+proc link_of {net index} {
+    foreach link $::links {
+        if {[lindex $link 0] eq $net && [lindex $link 1] == $index} {
+            return $link
+        }
+    }
+    return {}
+}
+
+# signal: kind, region and columns
+set signals {}
+set place(src2) [list end [entry_region 1] [lindex $chain(r1) 0]]
+set place(n3) [list end [entry_region 1] [lindex $chain(r2) 0]]
+lappend signals src2 n3
+for {set tap 0} {$tap < $taps} {incr tap} {
+    set unit [expr {$below_t0 + $tap}]
+    set index [expr {($unit + 1) / 2}]
+    set column [lindex $chain(r2) [expr {$index - 1}]]
+    if {$unit % 2} {
+        set place(t$tap) [list bridge channel $column]
+    } elseif {$index == [llength $chain(r2)]} {
+        set place(t$tap) [list end [exit_region $index] $column]
+    } else {
+        lassign [link_of r2 $index] link_net link_index region low high
+        set place(t$tap) [list link $region $low $high]
+        set link_signal(r2,$index) t$tap
+    }
+    lappend signals t$tap
+}
+
+# RISER GAPS
+# Every gap carries one metal3 riser, so each unit has the same metal3 on both
+# sides along its body. A signal's riser must sit in a gap its node reaches.
+foreach signal $signals {
+    lassign $place($signal) kind region low high
+    if {$kind eq "link"} {
+        set candidates($signal) {}
+        for {set gap [expr {$low + 1}]} {$gap <= $high} {incr gap} {
+            lappend candidates($signal) $gap
+        }
+    } else {
+        set candidates($signal) [list $low [expr {$low + 1}]]
+    }
+}
+
+proc claim_gap {signal} {
+    foreach gap $::candidates($signal) {
+        if {[info exists ::gap_seen($gap)]} {
+            continue
+        }
+        set ::gap_seen($gap) 1
+        if {![info exists ::gap_owner($gap)] || [claim_gap $::gap_owner($gap)]} {
+            set ::gap_owner($gap) $signal
+            set ::signal_gap($signal) $gap
+            return 1
+        }
+    }
+    return 0
+}
+
+foreach signal $signals {
+    array unset gap_seen
+    if {![claim_gap $signal]} {
+        error "no riser gap is left for $signal"
+    }
+}
+
+# SEGMENTS
+# segment: left, right, via1 places, via2 places
+set segments(top) {}
+set segments(bot) {}
+foreach link $links {
+    lassign $link net index region low high
+    set via2_places {}
+    if {[info exists link_signal($net,$index)]} {
+        lappend via2_places [gap_x $signal_gap($link_signal($net,$index))]
+    }
+    lappend segments($region) [list [column_x $low] [column_x $high] \
+        [list [column_x $low] [column_x $high]] $via2_places]
+}
+
+foreach signal $signals {
+    lassign $place($signal) kind region column
+    if {$kind ne "end"} {
+        continue
+    }
+    set x [gap_x $signal_gap($signal)]
+    set column_at [column_x $column]
+    lappend segments($region) [list [expr {min($x, $column_at)}] \
+        [expr {max($x, $column_at)}] [list $column_at] [list $x]]
+}
+
+# TRACKS
+# Left-edge assignment, region by region. Both regions then take the larger
+# count, so the stubs above and below the array are alike.
+proc assign_tracks {region} {
+    set ends {}
+    set placed {}
+    foreach segment [lsort -real -index 0 $::segments($region)] {
+        set left [lindex $segment 0]
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + $::track_space > $left + 1e-6} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends [lindex $segment 1]
+        } else {
+            lset ends $track [lindex $segment 1]
+        }
+        lappend placed [list {*}$segment $track]
+    }
+    set ::segments($region) $placed
+    return [llength $ends]
+}
+
+set track_count [expr {max([assign_tracks top], [assign_tracks bot])}]
+
+proc track_y {region track} {
+    set offset [expr {$::unit_half_h + $::track_start + $track * $::track_pitch}]
+    if {$region eq "top"} {
+        return [expr {[row_y 1] + $offset}]
+    }
+    return [expr {-$offset}]
+}
+
+set stub_reach [expr {$unit_half_h + $track_start + ($track_count - 1) * $track_pitch \
+    + $m1_pad / 2.0}]
 
 # GUARD RING
 set ring_x1 [expr {-$unit_half_w - $ring_gap - $ring_diff_w / 2.0}]
 set ring_x2 [expr {[column_x [expr {$columns - 1}]] + $unit_half_w + $ring_gap \
     + $ring_diff_w / 2.0}]
-set ring_y1 [expr {-$unit_half_h - $ring_gap - $ring_diff_w / 2.0}]
-set ring_y2 [expr {[row_y 1] + $unit_half_h + $ring_gap + $ring_diff_w / 2.0}]
+set ring_y1 [expr {-$stub_reach - $ring_gap - $ring_diff_w / 2.0}]
+set ring_y2 [expr {[row_y 1] + $stub_reach + $ring_gap + $ring_diff_w / 2.0}]
 set cell_top [expr {$ring_y2 + $ring_diff_w / 2.0 + $edge_overhang}]
 
 proc ring_layer {layer width} {
@@ -185,33 +355,50 @@ ring_layer metal1 $ring_metal_w
 ring_layer psc $contact_w
 ring_layer mcon $contact_w
 
-# ROUTING HELPERS
-proc via_pad {row side net column} {
+# STUBS AND BRIDGES
+# Every column, dummies included, gets the same metal1: a stub out from each
+# outer head across all tracks, and a bridge over the channel between its units.
+set half_head [expr {$head_w / 2.0}]
+for {set column 0} {$column < $columns} {incr column} {
     set x [column_x $column]
-    set y [track_y $row $side $net]
-    square via1 $x $y $::via1_size
-    square metal2 $x $y $::pad_size
+    set x1 [expr {$x - $half_head}]
+    set x2 [expr {$x + $half_head}]
+    rect metal1 $x1 [expr {-$stub_reach}] $x2 [expr {-$head_inner}]
+    rect metal1 $x1 [expr {[row_y 1] + $head_inner}] $x2 [expr {[row_y 1] + $stub_reach}]
+    rect metal1 $x1 $head_inner $x2 [expr {[row_y 1] - $head_inner}]
 }
 
-proc link_m2 {row side net column_a column_b} {
-    via_pad $row $side $net $column_a
-    via_pad $row $side $net $column_b
-    set y [track_y $row $side $net]
-    set half [expr {$::track_w / 2.0}]
-    rect metal2 [column_x $column_a] [expr {$y - $half}] \
-        [column_x $column_b] [expr {$y + $half}]
+# LINKS
+foreach region {top bot} {
+    foreach segment $segments($region) {
+        lassign $segment left right via1_places via2_places track
+        set y [track_y $region $track]
+        set half [expr {$track_w / 2.0}]
+        rect metal2 $left [expr {$y - $half}] $right [expr {$y + $half}]
+        foreach x $via1_places {
+            via1_at $x $y
+        }
+        foreach x $via2_places {
+            via2_at $x $y
+        }
+    }
 }
 
-# m1 strap across the channel between the rows
-proc bridge {column} {
-    set x [column_x $column]
-    set half [expr {$::head_w / 2.0}]
-    rect metal1 [expr {$x - $half}] [expr {[row_y 0] + $::head_inner}] \
-        [expr {$x + $half}] [expr {[row_y 1] - $::head_inner}]
+# bridge taps along the channel to their gaps
+foreach signal $signals {
+    lassign $place($signal) kind region column
+    if {$kind ne "bridge"} {
+        continue
+    }
+    set x [gap_x $signal_gap($signal)]
+    set half [expr {$jog_w / 2.0}]
+    rect metal1 [column_x $column] [expr {$channel_y - $half}] $x [expr {$channel_y + $half}]
+    via1_at $x $channel_y
+    via2_at $x $channel_y
 }
 
-proc tie_to_ring_side {row side column} {
-    lassign [head_span $row $side] y1 y2
+# VSS TIES
+proc tie_to_ring_side {column y1 y2} {
     set x [column_x $column]
     if {$column == 0} {
         rect metal1 $::ring_x1 $y1 $x $y2
@@ -220,100 +407,59 @@ proc tie_to_ring_side {row side column} {
     }
 }
 
-proc tie_to_ring_bottom {column} {
-    set x [column_x $column]
-    set half [expr {$::head_w / 2.0}]
-    lassign [head_span 0 bot] y1 y2
-    rect metal1 [expr {$x - $half}] $::ring_y1 [expr {$x + $half}] $y2
+set half [expr {$jog_w / 2.0}]
+foreach column [list 0 [expr {$columns - 1}]] {
+    tie_to_ring_side $column [expr {-$head_outer}] [expr {-$head_inner}]
+    tie_to_ring_side $column [expr {[row_y 1] + $head_inner}] [expr {[row_y 1] + $head_outer}]
+    tie_to_ring_side $column [expr {$channel_y - $half}] [expr {$channel_y + $half}]
 }
 
+set last [llength $chain(r1)]
+set x [column_x [lindex $chain(r1) end]]
+if {[exit_region $last] eq "top"} {
+    rect metal1 [expr {$x - $half_head}] [expr {[row_y 1] + $head_inner}] \
+        [expr {$x + $half_head}] $ring_y2
+} else {
+    rect metal1 [expr {$x - $half_head}] $ring_y1 [expr {$x + $half_head}] [expr {-$head_inner}]
+}
+
+# RISERS
+# Every riser starts below the lowest track. Signal risers run up to the top
+# edge, and the spare ones end on the top of the ring as vss.
 proc port_label {name index layer x1 y1 x2 y2} {
     set_box $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
 }
 
-# A node goes up on m3 in the gap beside its column, so no m3 lies over a body.
-set used_gaps {}
-proc port_up {name index row side net column direction} {
-    set gap [expr {2 * $column + $direction}]
-    if {$gap in $::used_gaps} {
-        error "$name needs a gap that is already taken"
-    }
-    lappend ::used_gaps $gap
-
-    via_pad $row $side $net $column
-    set x [column_x $column]
-    set y [track_y $row $side $net]
-    set gap_x [expr {$x + $direction * $::pitch_x / 2.0}]
-    set pad_half [expr {$::pad_size / 2.0}]
-    set line_half [expr {$::m3_w / 2.0}]
-    square via2 $x $y $::via2_size
-    square metal3 $x $y $::pad_size
-    rect metal3 [expr {min($x, $gap_x)}] [expr {$y - $pad_half}] \
-        [expr {max($x, $gap_x)}] [expr {$y + $pad_half}]
-    rect metal3 [expr {$gap_x - $line_half}] [expr {$y - $pad_half}] \
-        [expr {$gap_x + $line_half}] $::cell_top
-    port_label $name $index metal3 [expr {$gap_x - $line_half}] \
-        [expr {$::cell_top - $::m3_w}] [expr {$gap_x + $line_half}] $::cell_top
-}
-
-# SERIES LINKS
-foreach net {r1 r2} {
-    set previous {}
-    foreach head $heads($net) {
-        lassign $head row column entry exit
-        if {$previous ne {}} {
-            lassign $previous last_row last_column last_exit
-            if {$last_row == $row} {
-                link_m2 $row $entry $net $last_column $column
-            } else {
-                set inner [expr {$last_row == 0 ? "top" : "bot"}]
-                if {$column != $last_column || $last_exit ne $inner} {
-                    error "$net cannot change rows at column $column"
-                }
-                bridge $column
-            }
-        }
-        set previous [list $row $column $exit]
-    }
-}
-
-lassign [lindex $heads(r1) end] row column entry exit
-if {$row != 0 || $exit ne "bot"} {
-    error "R1 does not end on an outer head"
-}
-tie_to_ring_bottom $column
-
-# DUMMIES
-foreach row {0 1} {
-    foreach column [list 0 [expr {$columns - 1}]] {
-        tie_to_ring_side $row top $column
-        tie_to_ring_side $row bot $column
+set riser_bottom [expr {[track_y bot [expr {$track_count - 1}]] - $pad_size / 2.0}]
+set half [expr {$m3_w / 2.0}]
+for {set gap 0} {$gap <= $columns} {incr gap} {
+    set x [gap_x $gap]
+    if {[info exists gap_owner($gap)]} {
+        rect metal3 [expr {$x - $half}] $riser_bottom [expr {$x + $half}] $cell_top
+    } else {
+        rect metal3 [expr {$x - $half}] $riser_bottom [expr {$x + $half}] $ring_y2
+        via1_at $x $ring_y2
+        via2_at $x $ring_y2
     }
 }
 
 # PORTS
-lassign [lindex $heads(r1) 0] row column entry exit
-port_up src2 1 $row $entry r1 $column 1
-
-# n3 goes up the gap on its left, because t31 takes the one on its right
-lassign [lindex $heads(r2) 0] row column entry exit
-port_up n3 2 $row $entry r2 $column -1
-
-# Tap k is the exit head of R2 unit 49 + k, so each tap has a column of its own.
-for {set tap 0} {$tap < 32} {incr tap} {
-    lassign [lindex $heads(r2) [expr {48 + $tap}]] row column entry exit
-    port_up t$tap [expr {$tap + 3}] $row $exit r2 $column 1
+set port_index 0
+foreach signal $signals {
+    incr port_index
+    set x [gap_x $signal_gap($signal)]
+    port_label $signal $port_index metal3 [expr {$x - $half}] [expr {$cell_top - $m3_w}] \
+        [expr {$x + $half}] $cell_top
 }
 
 set half [expr {$ring_metal_w / 2.0}]
-port_label vss 35 metal1 [expr {$ring_x1 + 1.0}] [expr {$ring_y2 - $half}] \
-    [expr {$ring_x1 + 2.0}] [expr {$ring_y2 + $half}]
+port_label vss [incr port_index] metal1 [expr {$ring_x1 - $half}] [expr {$ring_y1 + 1.0}] \
+    [expr {$ring_x1 + $half}] [expr {$ring_y1 + 2.0}]
 
 # OUTPUT
 select top cell
-puts "vtref_res bounding box: [lmap value [box values] {grid $value}] um"
-file mkdir ../build/gds
-gds write ../build/gds/vtref_res.gds
+puts "vtref_res bounding box: [lmap value [box values] {grid $value}] um, $track_count tracks a side"
+gds write $env(GDS_OUT)
 quit -noprompt
