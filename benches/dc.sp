@@ -13,10 +13,7 @@ Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtref
 * saturation edge of a weak-inversion device, 4 kT/q
 Bvt4 vt4 0 V=4*8.617333e-5*(temper+273.15)
 
-* running state, so the operating point does not land on the dead one
-.nodeset v(xdut.a)={vdd-0.75} v(xdut.s1)={vdd-0.2} v(xdut.s2)={vdd-0.2} v(xdut.s3)={vdd-0.2}
-+ v(xdut.g)=0.42 v(xdut.n1d)=0.2 v(xdut.n2d)=0.2 v(xdut.src2)=0.06 v(xdut.vcn)=0.7
-+ v(xdut.rn0)=0.18 v(xdut.su)=0 v(xdut.t31)=0.8 v(xdut.n3)=0.42
+.include benches/running_state.spice
 
 .control
 op
@@ -28,9 +25,9 @@ if v(xdut.src2) < 0.02
   echo "error: V(R1) is $&v(xdut.src2) V, not the running reference"
   quit 1
 end
-let branch_ratio = (v(xdut.t31) - v(xdut.n3)) * 18 / (80 * v(xdut.src2))
-if abs(branch_ratio - 1) > 0.2
-  echo "error: R2 carries $&branch_ratio times the current of R1, not the running reference"
+let i3_i2_ladder = (v(xdut.t31) - v(xdut.n3)) * 18 / (80 * v(xdut.src2))
+if abs(i3_i2_ladder - 1) > 0.2
+  echo "error: R2 carries $&i3_i2_ladder times the current of R1, not the running reference"
   quit 1
 end
 if v(vref) > v(vdd)
@@ -38,19 +35,41 @@ if v(vref) > v(vdd)
   quit 1
 end
 
+* SUPPLY AND OUTPUT
 let idd = -i(vdd)*1e6
-let n2_vds = v(xdut.n2d) - v(xdut.src2)
-let n4_vds = v(xdut.a) - v(xdut.n2d)
-let p1_vsd = v(vdd) - v(xdut.s1)
-let n2_margin = (n2_vds - v(vt4))*1000
-let n4_margin = (n4_vds - v(vt4))*1000
 echo "idd_ua = $&idd"
 echo "vref_v = $&v(vref)"
 echo "vr1_v = $&v(xdut.src2)"
+echo "i3_i2_ladder = $&i3_i2_ladder"
+
+* DEVICE VOLTAGES AND MARGINS OVER 4 kT/q
+let n1_vds = v(xdut.n1d)
+let n2_vds = v(xdut.n2d) - v(xdut.src2)
+let n4_vds = v(xdut.a) - v(xdut.n2d)
+let n4a_vds = v(xdut.g) - v(xdut.n1d)
+let n5_vds = v(xdut.vcn) - v(xdut.rn0)
+let p8_vsd = v(xdut.s7) - v(xdut.vcn)
+let p1_vsd = v(vdd) - v(xdut.s1)
+let p5_vsd = v(xdut.s2) - v(xdut.a)
+let n1_margin = (n1_vds - v(vt4))*1000
+let n2_margin = (n2_vds - v(vt4))*1000
+let n4_margin = (n4_vds - v(vt4))*1000
+let n4a_margin = (n4a_vds - v(vt4))*1000
+let n5_margin = (n5_vds - v(vt4))*1000
+let p8_margin = (p8_vsd - v(vt4))*1000
+echo "n1_vds_v = $&n1_vds"
 echo "n2_vds_v = $&n2_vds"
 echo "n4_vds_v = $&n4_vds"
+echo "n4a_vds_v = $&n4a_vds"
+echo "n5_vds_v = $&n5_vds"
+echo "p8_vsd_v = $&p8_vsd"
 echo "p1_vsd_v = $&p1_vsd"
+echo "p5_vsd_v = $&p5_vsd"
+echo "n1_margin_mv = $&n1_margin"
 echo "n2_margin_mv = $&n2_margin"
 echo "n4_margin_mv = $&n4_margin"
+echo "n4a_margin_mv = $&n4a_margin"
+echo "n5_margin_mv = $&n5_margin"
+echo "p8_margin_mv = $&p8_margin"
 .endc
 .end

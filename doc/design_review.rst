@@ -9,7 +9,14 @@ that stands for it.
 
 Rows 1 to 9 come from the first review of the plan. Rows 10 and 11 come from a
 second review of the plan and the specification. Rows 12 to 15 were found while the
-schematic was drawn and simulated.
+schematic was drawn and simulated. Rows 16 to 23 are the findings of the review of
+the first schematic, the two cells and the extraction (the plan's design review,
+second round, findings 16 to 23).
+
+Figures of the planning deck (rows 1, 2 and 6) come from the plan's prototype decks
+and its design review. Those decks hold ideal sources and are not in this
+repository, so those figures are not reproduced here. Every other figure names the
+command that made it.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +32,8 @@ schematic was drawn and simulated.
        flat point, because N3's current rises with temperature and N1 and N3 are
        not in deep weak inversion. With N1 and N3 at four units the optimum also
        moved: the tap study on the schematic gives best codes 19 to 21 over the
-       five kit sections, ratio 3.8 to 3.9, against 2.56 on the planning deck.
+       five kit sections, ratio 3.8 to 3.9, against 2.56 on the planning deck (not
+       reproduced here).
      - Blocks ratio_agreement, can block box_variation.
      - The trim range is centred on the schematic's own optimum. R1 is 18 units,
        R2 is 49 units below tap 0 and 31 tap units, so one code is 1/18 of R1
@@ -36,7 +44,9 @@ schematic was drawn and simulated.
        The tap study is ``benches/study/tap_box.sp``.
    * - 2
      - ngspice holds res_xhigh_po flat over temperature, so the silicon zero-TC
-       ratio lies 9 to 19 % below the simulated one.
+       ratio lies below the simulated one (9 to 19 % in the plan's review, 22 to
+       23 % on the first schematic in the second round, row 21; neither is
+       reproduced here).
      - Breaks the silicon trim and the current budget.
      - Sign-off judges the kit as ngspice simulates it. The range reaches 30 %
        below the tt optimum and 15 % above, so it holds the silicon optimum too.
@@ -70,12 +80,14 @@ schematic was drawn and simulated.
      - Blocks psrr_1khz and box_variation at cold.
      - vcn comes from a replica whose string follows V(R1) (row 11), so N2's drain
        tracks its source over corner and temperature.
-     - The dc bench prints the drain-source voltages of N2 and N4 and their
-       margins over 4 kT/q; ``tests/test_headroom.py`` holds both margins above
-       zero at the cold and hot crossings. PSRR at cold: ``vtref:spec:psrr_1khz*``.
+     - The dc bench prints the margin over 4 kT/q of every NMOS that must stay
+       saturated and of P8 (row 16). ``gurvtr headroom`` and
+       ``tests/test_headroom.py`` hold them above zero at every corner of the
+       limits file, -40, 27 and 125 C and 1.2 and 1.6 V. PSRR at cold:
+       ``vtref:spec:psrr_1khz*``.
    * - 6
      - Whether removing the drain-equalising cascode N4 fails the PSRR row was in
-       doubt (planning deck: 32 to 37 dB without it).
+       doubt (planning deck: 32 to 37 dB without it, not reproduced here).
      - A planted fault might not be caught.
      - Not built yet. The patch runs on the schematic as soon as the psrr bench
        exists, and a fault that is not caught is listed with its figure.
@@ -124,8 +136,8 @@ schematic was drawn and simulated.
      - Core does not run.
      - The replica is a quarter-width N4 diode on 22 units of l 61.2 um (about
        12.2 R1) at a quarter of a core branch, so N2's drain sits near 3 V(R1).
-       N2's margin over 4 kT/q is at least 28 mV and N4's at least 132 mV at
-       every corner on the schematic.
+       With N4a mended (row 16), ``gurvtr headroom`` gives N2 at least 30.3 mV
+       and N4 at least 128.7 mV over 4 kT/q at the 30 points of row 5.
      - dc bench margins, ``tests/test_headroom.py``.
    * - 12
      - A vcp branch fed from g through a copy of N1 forms a second loop with the
@@ -147,16 +159,20 @@ schematic was drawn and simulated.
        of the string.
      - ``benches/study/startup_cases.sh``; ``vtref:spec:startup_time*``.
    * - 14
-     - With cascodes of L 1 um the box at the best code of each kit section was
-       1.47 to 1.67 % on the schematic. With L 2 um it is 1.41 to 1.54 %, still
-       above the 1.5 % limit at ff and fs. The curvature of VGS3 and V(R1) gives
-       about 1.3 % over temperature alone, the supply adds about 0.2 %, and one
-       code is 1.4 % of the ratio.
+     - The box at the best code of each kit section is 1.42 to 1.58 % on the
+       schematic with N4a mended (row 16), above the 1.5 % limit at ff, sf and fs.
+       At 1.4 V alone, over temperature, it is 1.26 to 1.41 %, so the curvature of
+       VGS3 and V(R1) is most of it and the supply adds about 0.2 %. One code is
+       1.4 % of the ratio. With every L 2 um core device at L 1 um the box is 1.41
+       to 1.62 %, within 0.05 % of L 2 um at each section. An earlier version of
+       the schematic gave 1.47 to 1.67 % at L 1 um, which is not reproduced here.
      - Blocks box_variation.
-     - Cascodes of P4 to P6, N4 and N4a lengthened from 1 to 2 um. The rest is
-       open for the sizing step: the inversion level of N3 and N1, a finer trim
-       step near the optimum, and the supply rejection of the mirror at DC.
-     - ``vtref:spec:box_variation*``, ``benches/study/tap_box.sp``.
+     - Cascodes of P4 to P6, N4 and N4a kept at L 2 um. The rest is open for the
+       sizing step and the curvature study: the pair's length, the inversion level
+       of N3 and N1, and a correction current into n3.
+     - ``vtref:spec:box_variation*``. Figures from ``bash
+       benches/study/tap_box.sh`` and ``VARIANT=cascode_l1 bash
+       benches/study/tap_box.sh``, recorded in the schematic note.
    * - 15
      - ngspice can converge to a non-physical state in which the first R1 unit
        carries 28 V, where the kit's voltage coefficient of res_xhigh_po
@@ -165,10 +181,119 @@ schematic was drawn and simulated.
        -0.51 V and vref at 1.10 V, and a 10 us ramp at fs, -40 C, 1.6 V with
        0.2 us steps fell into the same state.
      - A figure from such a state would pass as the reference's.
-     - The dc bench sets node sets on the running state and prints no figure
-       unless V(R1) is above 20 mV, R2 carries R1's current within 20 % and
-       vref lies below vdd. The start-up study steps at most 50 ns, needs V(R1)
-       above 30 mV in its operating point, and calls a run non-physical when
-       R1's top falls below -0.1 V.
-     - ``tests/test_headroom.py`` (a schematic with R1 cut from N2's source
-       must fail the bench); ``benches/study/startup_cases.sh``.
+     - One running-state node set, ``benches/running_state.spice``, is read by
+       the dc bench and by both studies. signoff inlines it into the deck it runs
+       (read in ``build/signoff/vtref/spec/dc/*/run.sp``, signoff 1.6c). The dc
+       bench and the tap study print no figure unless V(R1) is above 20 mV, R2
+       carries R1's current within 20 % and vref (in the tap study, tap 31) lies
+       below vdd, at every point of a sweep. The start-up study makes the same
+       test of its operating point, steps at most 50 ns, and calls a run
+       non-physical when R1's top falls below -0.1 V. The tap study's former
+       short node set put the first schematic at vref 1.756 V and t31 at -0.38 V
+       at ff, 125 C, 1.2 V. A node set with t0 at 0.58 V put the operating point at
+       tt, 125 C, 1.6 V on n3 at -0.64 V, and the dc bench refused it, so t0 is
+       left out.
+     - ``tests/test_headroom.py`` (R1 cut from N2's source, and the short node
+       set on the first schematic at ff, 125 C, 1.2 V, must both fail the bench);
+       ``tests/test_studies.py`` (R1 cut must fail the tap study);
+       ``benches/study/startup_cases.sh``.
+   * - 16
+     - N4a, four units like N4, left saturation at 125 C, because its drain is
+       node g, only VGS(N1) above ground. Its least margin over 4 kT/q at 125 C
+       was -42.3 mV at tt, -27.0 mV at ss_cold, -56.5 mV at ff_hot, -62.6 mV at
+       sf_cold and -21.8 mV at fs_hot (``gurvtr headroom --schematic`` on the
+       schematic with N4a as four units of W 2 um, L 2 um). No vcn mends it,
+       because N4a's and N2's margins add up to VGS(N1) - V(R1) - 8 kT/q.
+     - PSRR and box at hot. A margin no bench printed.
+     - N4a is one device of W 1 um, L 2 um, an eighth of N4's W/L, so n1d sits
+       about Vt ln 8 below n2d and N1 runs at N2's drain-source voltage. The
+       least margins over the 30 points of row 5 are now N1 14.8 mV (ss_cold,
+       27 C, 1.2 V), N2 30.3 mV, N4 128.7 mV, N4a 26.1 mV, N5 209.6 mV and P8
+       185.5 mV (``gurvtr headroom``). vref rose by 3.9 to 4.7 mV over those
+       points. The best-code box rose by 0.01 to 0.04 % against the tap study
+       run on the schematic before the change (row 14).
+     - ``gurvtr headroom`` prints every margin at every point;
+       ``tests/test_headroom.py`` holds them above zero, tests each limit one
+       step either side, and requires the first N4a to fail at ff_hot, 125 C.
+       The sizing search must keep them (``size:ztc_ratio``).
+   * - 17
+     - The part of R2 that sets vref was off R1's centroid. Read back from the
+       built GDS, the section up to t21 lay 3.92 um right of and 0.81 um below
+       R1's centroid, the section up to t0 5.20 um and 3.57 um. Metal3 tap
+       risers passed beside the bodies of row 1 only.
+     - Gradient error in the output, which Monte Carlo does not show.
+     - R1 and R2 units 1 to 48 sit in mirror places about the centre column, and
+       the tap columns are added from the centre outwards on alternate sides. The
+       section up to t21 is now 0.47 um from R1's centroid, within the 1.5 um
+       unit pitch. A metal3 riser runs in every gap of the array and no metal
+       lies over a body.
+     - ``mag/res_centroids.py`` on the built cell in ``tests/test_layout.py``
+       (fails beyond one unit pitch), figures in the cells note;
+       ``layout:rule_script`` for the whole block.
+   * - 18
+     - A segment of res_high_po in R1 cut the simulated best-code box to 0.6 to
+       0.7 %, but only because ngspice holds res_xhigh_po flat. With the kit's
+       stated drift the ratio R2/R1 would move by about 3e-3 per K in silicon
+       (figures of the plan's review, not reproduced here).
+     - A design that passes sign-off and fails in silicon.
+     - Rejected. R1 and R2 stay res_xhigh_po of one geometry. Every curvature
+       candidate is judged as simulated and with the kit's drift applied.
+     - The silicon column of ``trim:table`` and of the curvature study, both
+       open under ``vtref:spec:box_variation*``.
+   * - 19
+     - The PMOS stack cannot meet 4 kT/q at fs_hot. At 125 C and 1.6 V, P5 is a
+       diode at 63 mV (``gurvtr headroom``) against an edge of 137 mV. A PMOS
+       threshold above 137 mV would be needed, and the kit gives 85 mV there.
+     - Mirror error as most of the box's supply share.
+     - The stack is judged by its mirror error. ``gurvtr headroom`` prints I1/I2
+       and I3/I2 from the device currents and holds their change from 1.2 to
+       1.6 V to 0.3 %. The largest change is 0.28 % (I3/I2 at tt, -40 C), and at
+       fs_hot, 125 C, I3/I2 moves from 1.0062 to 1.0080.
+     - ``tests/test_headroom.py`` (budget, one step either side of it, and the
+       device-current I3/I2 against the same ratio from the voltages across R2
+       and R1); the box row's supply share, ``vtref:spec:box_variation*``.
+   * - 20
+     - A code predicted from a whole-block sweep agrees with the box bench by
+       construction, because the mux carries no current and that sweep holds
+       every tap.
+     - ratio_agreement cannot fail.
+     - Not built yet. The trim step will predict from the core deck with the
+       real mirror and no mux, start-up or replica, fed by the extracted devices,
+       and a planted patch that moves the predicted ratio by three steps must
+       fail the ratio row.
+     - ``trim:table``, ``proof:swept_optimum``,
+       ``vtref:spec:ratio_agreement*``; the ratio fault comes with the trim
+       table (``vtref:faults:*``).
+   * - 21
+     - With the kit's stated drift applied to every xhigh_po unit, the first
+       schematic's best codes fall to 4 or 5 (ratio 2.94 to 3.00) and the box
+       reaches 1.59 to 1.72 % (figures of the second review round, not
+       reproduced here). Code 4 can fall to about 0 with mismatch and res high.
+     - Silicon misses the box row, and the trim range is too narrow.
+     - Not mended in this issue. The sizing step moves the base of the range
+       below the silicon optimum less three sigma and two codes, and the silicon
+       box is a design target of 1.0 %.
+     - ``size:ztc_ratio``, ``trim:table`` (silicon column),
+       ``vtref:spec:box_variation*``.
+   * - 22
+     - One whole-block sweep on the box grid takes about 36 s at ss, so a search
+       rerun in CI does not fit the 3-minute tool budget.
+     - CI time.
+     - Not built yet. The search runs on a coarse temperature grid with a capped
+       number of evaluations, a wider search runs outside CI with its record
+       committed, and CI evaluates only the chosen candidate.
+     - ``size:ztc_ratio``, ``size:netlist``; ``.ci/run`` stage times.
+   * - 23
+     - Own checks passed silently. ``threshold_check`` passed 0.30 V against
+       0.15 V, and its limit grew with the pfet's n, which passed a 0.138 V gap
+       at tt. A corner key written ``rse`` read as nominal. A Magic generator
+       that painted an unknown layer built as a pass.
+     - Checks that cannot fail.
+     - The threshold limit is 3.2 kT/q, never more than a quarter of the kit's
+       vth, so a factor of 2 fails either way. Every second check is tested one
+       step inside and past its limit and on garbled input. Unknown corner keys
+       and repeated corner names are refused. The layout build fails on any
+       line Magic writes on stderr. The pfet threshold at tt now fails and is
+       listed.
+     - ``tests/test_extract.py``, ``tests/test_cli.py``, ``tests/test_layout.py``
+       (bad generators in ``tests/cases/``); ``miss:extract_pfet_threshold_tt``.

@@ -3,7 +3,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from gurvtr import corners, extract, fits, ngspice, netlist
+from gurvtr import corners, extract, fits, headroom, ngspice, netlist
 from gurvtr.kit import KitError
 
 SCHEMATIC_NETLIST = Path("netlist/schematic/vtref.spice")
@@ -49,6 +49,14 @@ def extract_devices(arguments) -> int:
         return 1
 
 
+def check_headroom(arguments) -> int:
+    try:
+        return headroom.run(schematic=arguments.schematic)
+    except (KitError, corners.CornerError, headroom.HeadroomError, ngspice.NgspiceError) as error:
+        print(f"gurvtr headroom: {error}", file=sys.stderr)
+        return 1
+
+
 def not_written(arguments) -> int:
     print(f"gurvtr {arguments.command}: not written yet", file=sys.stderr)
     return 2
@@ -72,6 +80,11 @@ def main(argv=None) -> int:
     extractor.add_argument("--time-per-point", type=int, default=0, metavar="N", help="also time N single-point runs for comparison")
     extractor.add_argument("--note", type=Path, metavar="PATH", help="write the engineering note (every device and corner only)")
     extractor.set_defaults(action=extract_devices)
+
+    margins = commands.add_parser("headroom", help="saturation margins and mirror errors of the schematic at every corner")
+    margins.add_argument("--schematic", type=Path, default=headroom.SCHEMATIC, metavar="PATH",
+                         help=f"netlist to judge (default: {headroom.SCHEMATIC})")
+    margins.set_defaults(action=check_headroom)
 
     for step in LATER_STEPS:
         commands.add_parser(step, help="not written yet").set_defaults(action=not_written)

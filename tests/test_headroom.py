@@ -1,60 +1,119 @@
 import pytest
 
-from gurvtr import headroom, ngspice
+from gurvtr import corners, headroom, ngspice
 from gurvtr.kit import find_kit
 from gurvtr.headroom import HeadroomError, Point
 
-COLD = Point("sf", -40, 1.2)
-HOT = Point("ff", 125, 1.6)
+SF_COLD = corners.choose(["sf_cold"])[0]
+FF_HOT = corners.choose(["ff_hot"])[0]
+COLD = Point(SF_COLD, -40.0, 1.2)
+HOT = Point(FF_HOT, 125.0, 1.6)
 
 
-def values(n2, n4):
-    return {"n2_margin_mv": n2, "n4_margin_mv": n4}
+def values(**given):
+    figures = {name: 100.0 for name in headroom.MARGINS}
+    figures.update({name: 1.0 for name in headroom.MIRRORS})
+    figures.update({f"{name}_margin_mv" if name in headroom.SATURATED else name: value for name, value in given.items()})
+    return figures
 
 
-# LIMIT
+# SATURATION LIMIT
 
-def test_just_below_edge_fails():
-    with pytest.raises(HeadroomError, match="n2_margin_mv is -0.01 mV at sf, -40 C, 1.2 V"):
-        headroom.check({COLD: values(-0.01, 100.0)})
+@pytest.mark.parametrize("device", headroom.SATURATED)
+def test_just_below_edge_fails(device):
+    with pytest.raises(HeadroomError, match=f"{device}_margin_mv is -0.01 mV at sf_cold, -40 C, 1.2 V"):
+        headroom.check({COLD: values(**{device: -0.01})})
 
 
-def test_just_above_edge_passes():
-    assert headroom.check({COLD: values(0.01, 100.0)})[2] == pytest.approx(0.01)
+@pytest.mark.parametrize("device", headroom.SATURATED)
+def test_just_above_edge_passes(device):
+    assert headroom.check({COLD: values(**{device: 0.01})})[2] == pytest.approx(0.01)
 
 
 # LEAST MARGIN
 
 @pytest.mark.parametrize("order", [(COLD, HOT), (HOT, COLD)])
 def test_least_point_in_either_order(order):
-    results = {COLD: values(12.0, 90.0), HOT: values(30.0, 7.0)}
+    results = {COLD: values(n2=12.0, n4a=90.0), HOT: values(n2=30.0, n4a=7.0)}
     results = {point: results[point] for point in order}
-    assert headroom.least_margin(results) == (HOT, "n4_margin_mv", 7.0)
+    assert headroom.least_margin(results) == (HOT, "n4a_margin_mv", 7.0)
 
 
 @pytest.mark.parametrize("pair", [(5.0, 9.0), (9.0, 5.0)])
 def test_least_device_in_either_order(pair):
-    point, name, value = headroom.least_margin({COLD: values(*pair)})
+    point, name, value = headroom.least_margin({COLD: values(n1=pair[0], n5=pair[1])})
     assert value == 5.0
-    assert name == ("n2_margin_mv" if pair[0] < pair[1] else "n4_margin_mv")
+    assert name == ("n1_margin_mv" if pair[0] < pair[1] else "n5_margin_mv")
+
+
+# MIRROR CHANGE OVER SUPPLY
+
+def supply_pair(low, high, name="i3_over_i2", corner=SF_COLD, temp=-40.0):
+    return {Point(corner, temp, 1.2): values(**{name: low}), Point(corner, temp, 1.6): values(**{name: high})}
+
+
+@pytest.mark.parametrize("name", headroom.MIRRORS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mirror_change_just_past_limit_fails(name, sign):
+    change = sign * (headroom.MIRROR_SUPPLY_LIMIT + 1e-5)
+    with pytest.raises(HeadroomError, match=f"{name} moves by"):
+        headroom.check_mirrors(supply_pair(1.0, 1.0 + change, name))
+
+
+@pytest.mark.parametrize("name", headroom.MIRRORS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mirror_change_just_inside_limit_passes(name, sign):
+    change = sign * (headroom.MIRROR_SUPPLY_LIMIT - 1e-5)
+    assert headroom.check_mirrors(supply_pair(1.0, 1.0 + change, name))[3] == pytest.approx(change)
+
+
+@pytest.mark.parametrize("order", [("cold", "hot"), ("hot", "cold")])
+def test_largest_mirror_change_in_either_order(order):
+    groups = {"cold": supply_pair(0.999, 1.001, corner=SF_COLD, temp=-40.0),
+              "hot": supply_pair(1.005, 1.0075, corner=FF_HOT, temp=125.0)}
+    results = {**groups[order[0]], **groups[order[1]]}
+    corner, temp, name, change = headroom.largest_mirror_change(results)
+    assert (corner, temp, name) == ("ff_hot", 125.0, "i3_over_i2")
+    assert change == pytest.approx(0.0025)
+
+
+def test_mirror_change_needs_both_supply_ends():
+    with pytest.raises(HeadroomError, match="sf_cold, -40 C lacks the supply end 1.6 V"):
+        headroom.check_mirrors({COLD: values()})
 
 
 # BAD INPUT
 
 def test_missing_margin_fails():
-    with pytest.raises(HeadroomError, match="n4_margin_mv is missing"):
-        headroom.check({COLD: {"n2_margin_mv": 10.0}})
+    figures = values()
+    del figures["n4a_margin_mv"]
+    with pytest.raises(HeadroomError, match="n4a_margin_mv is missing"):
+        headroom.check({COLD: figures})
 
 
-@pytest.mark.parametrize("bad", [float("nan"), "12", None])
+@pytest.mark.parametrize("bad", [float("nan"), "12", None, True])
 def test_garbled_margin_fails(bad):
     with pytest.raises(HeadroomError, match="not a number"):
-        headroom.check({COLD: values(bad, 10.0)})
+        headroom.check({COLD: values(n2=bad)})
+
+
+def test_garbled_mirror_fails():
+    with pytest.raises(HeadroomError, match="i1_over_i2 is not a number"):
+        headroom.check_mirrors(supply_pair(1.0, float("nan"), "i1_over_i2"))
 
 
 def test_no_points_fails():
     with pytest.raises(HeadroomError, match="no operating point"):
         headroom.check({})
+    with pytest.raises(HeadroomError, match="no operating point"):
+        headroom.check_mirrors({})
+
+
+def test_bench_without_endc_fails(tmp_path):
+    bench = tmp_path / "dc.sp"
+    bench.write_text("* dc bench\n.control\nop\n")
+    with pytest.raises(HeadroomError, match="no .endc line"):
+        headroom.dc_deck(COLD, "", bench=bench)
 
 
 # SCHEMATIC
@@ -64,26 +123,57 @@ def schematic_results(tmp_path_factory):
     return headroom.simulate(build=tmp_path_factory.mktemp("headroom"))
 
 
-def test_schematic_keeps_n2_and_n4_saturated(schematic_results):
+def test_every_corner_both_ends(schematic_results):
+    assert len(schematic_results) == 5 * 3 * 2
+    assert {point.corner.name for point in schematic_results} == {corner.name for corner in corners.read()}
+
+
+def test_schematic_keeps_every_device_saturated(schematic_results):
     point, name, value = headroom.check(schematic_results)
     assert value > 0
 
 
+def test_schematic_mirror_within_budget(schematic_results):
+    corner, temp, name, change = headroom.check_mirrors(schematic_results)
+    assert abs(change) <= headroom.MIRROR_SUPPLY_LIMIT
+
+
 def test_margin_against_hand_edge(schematic_results):
     # 4 kT/q at -40 C is 80.4 mV, so the deck's margin must equal its own VDS less that
-    values = schematic_results[COLD]
+    figures = schematic_results[COLD]
     assert headroom.saturation_edge_v(-40) == pytest.approx(0.08037, abs=2e-5)
-    assert values["n2_margin_mv"] == pytest.approx((values["n2_vds_v"] - 0.08037) * 1000, abs=0.05)
-    assert values["n4_margin_mv"] == pytest.approx((values["n4_vds_v"] - 0.08037) * 1000, abs=0.05)
+    assert figures["n2_margin_mv"] == pytest.approx((figures["n2_vds_v"] - 0.08037) * 1000, abs=0.05)
+    assert figures["n4_margin_mv"] == pytest.approx((figures["n4_vds_v"] - 0.08037) * 1000, abs=0.05)
+
+
+def test_mirror_ratio_against_ladder_voltages(schematic_results):
+    # I3/I2 from the device currents against the same ratio from the voltages across
+    # R2 and R1. I1/I2 differs from it by 0.15 % or more, so a swapped branch fails.
+    figures = schematic_results[Point(corners.choose(["tt"])[0], 27.0, 1.2)]
+    assert figures["i3_over_i2"] == pytest.approx(figures["i3_i2_ladder"], abs=5e-4)
+    assert abs(figures["i1_over_i2"] - figures["i3_i2_ladder"]) > 1e-3
 
 
 def test_supply_current_against_hand_estimate(schematic_results):
     # Three core branches and the quarter-current bias branch carry 3.25 V(R1)/R1.
     # R1 is 18 units of l 6.12 um at 2 kOhm/sq over w 0.634 um, plus two 92 Ohm heads.
     unit = 2000 * (6.12 - 0.0592) / 0.634 + 2 * 92
-    values = schematic_results[Point("ss", 27, 1.2)]
-    estimate = 3.25 * values["vr1_v"] / (18 * unit) * 1e6
-    assert values["idd_ua"] == pytest.approx(estimate, rel=0.05)
+    figures = schematic_results[Point(corners.choose(["tt"])[0], 27.0, 1.2)]
+    estimate = 3.25 * figures["vr1_v"] / (18 * unit) * 1e6
+    assert figures["idd_ua"] == pytest.approx(estimate, rel=0.05)
+
+
+def test_first_cascode_leaves_saturation_at_hot(tmp_path):
+    # N4a as four units like N4, as first drawn, falls below the edge at ff_hot, 125 C
+    text = headroom.SCHEMATIC.read_text()
+    assert "XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2" in text
+    units = "\n".join(f"XN4a_{unit} g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2" for unit in range(1, 5))
+    first = tmp_path / "vtref_first_n4a.spice"
+    first.write_text(text.replace("XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2", units))
+
+    results = headroom.simulate([FF_HOT], build=tmp_path, schematic=first)
+    with pytest.raises(HeadroomError, match="n4a_margin_mv is -5.* mV at ff_hot, 125 C"):
+        headroom.check(results)
 
 
 def test_dc_bench_refuses_a_reference_that_does_not_run(tmp_path):
@@ -93,6 +183,25 @@ def test_dc_bench_refuses_a_reference_that_does_not_run(tmp_path):
     broken = tmp_path / "vtref_r1_cut.spice"
     broken.write_text(text.replace("XR1_1 src2 r1_1 vss", "XR1_1 vss r1_1 vss"))
 
-    deck = headroom.dc_deck(Point("tt", 27, 1.4), find_kit().model_library, schematic=broken)
+    kit = find_kit()
+    tt = corners.choose(["tt"])[0]
+    deck = headroom.dc_deck(Point(tt, 27.0, 1.4), corners.model_header(kit, tt), schematic=broken)
     with pytest.raises(ngspice.NgspiceError):
         ngspice.run(deck, headroom.FIGURES, label="dc-r1-cut", build=tmp_path)
+
+
+def test_dc_bench_refuses_the_non_physical_state(tmp_path):
+    # The first N4a and a short node set put vref at 1.76 V and tap 31 at -0.38 V in
+    # an operating point at ff, 125 C, 1.2 V (design review, row 15)
+    text = headroom.SCHEMATIC.read_text()
+    units = "\n".join(f"XN4a_{unit} g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2" for unit in range(1, 5))
+    first = tmp_path / "vtref_first_n4a.spice"
+    first.write_text(text.replace("XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2", units))
+    bench = tmp_path / "dc.sp"
+    short = ".nodeset v(xdut.a)={vdd-0.75} v(xdut.g)=0.42 v(xdut.vcn)=0.7 v(xdut.su)=0 v(xdut.n2d)=0.2 v(xdut.src2)=0.06"
+    bench.write_text(headroom.DC_BENCH.read_text().replace(".include benches/running_state.spice", short))
+
+    kit = find_kit()
+    deck = headroom.dc_deck(Point(FF_HOT, 125.0, 1.2), f".lib {kit.model_library} ff", schematic=first, bench=bench)
+    with pytest.raises(ngspice.NgspiceError, match="not the running reference"):
+        ngspice.run(deck, headroom.FIGURES, label="dc-short-node-set", build=tmp_path)

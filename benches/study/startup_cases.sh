@@ -2,14 +2,17 @@
 # Start-up of the vtref schematic from forced dead nodes at constant vdd, and from
 # 10 us and 10 ms supply ramps, at every kit section, both temperature ends and both
 # supplies. Not part of CI: run from the project root, about 45 minutes on 2 cores.
+# CASES picks cases by name, JOBS sets the runs at a time and CPU_SECONDS the limit
+# of each run.
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT must be set}"
 
 root=$(pwd)
 out=build/study/startup
-mkdir -p "$out"
 schematic=$root/netlist/schematic/vtref.spice
+running_state=$root/benches/running_state.spice
 library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+cpu=${CPU_SECONDS:-3600}
 
 deck() {
     local process=$1 temp=$2 vdd=$3 mode=$4 source initial="" analysis release stop
@@ -53,13 +56,13 @@ Vt3 trim3 0 0
 Vt4 trim4 0 $vdd
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtref
 Cload vref 0 1p
-.nodeset v(xdut.a)={$vdd-0.75} v(xdut.s1)={$vdd-0.2} v(xdut.s2)={$vdd-0.2} v(xdut.s3)={$vdd-0.2}
-+ v(xdut.g)=0.42 v(xdut.n1d)=0.2 v(xdut.n2d)=0.2 v(xdut.src2)=0.06 v(xdut.vcn)=0.7
-+ v(xdut.rn0)=0.18 v(xdut.su)=0 v(xdut.t31)=0.8 v(xdut.n3)=0.42
+.param vdd=$vdd
+.include $running_state
 $initial
 .control
 op
-if v(xdut.src2) < 0.03
+let ladder = (v(xdut.t31) - v(xdut.n3)) * 18 / (80 * v(xdut.src2))
+if v(xdut.src2) < 0.03 | abs(ladder - 1) > 0.2 | v(vref) > v(vdd)
   echo "error: the operating point is not the running reference"
   quit 1
 end
@@ -83,26 +86,31 @@ echo "stop_us = $stop"
 DECK
 }
 
+# ONE FOLDER A RUN
+rm -rf "$out"
+mkdir -p "$out"
 for process in tt ss ff sf fs; do
     for temp in -40 125; do
         for vdd in 1.2 1.6; do
             for mode in dead ramp10u ramp10m; do
-                deck $process $temp $vdd $mode > "$out/${process}_${temp}_${vdd}_${mode}.sp"
+                name=${process}_${temp}_${vdd}_${mode}
+                mkdir "$out/$name"
+                deck $process $temp $vdd $mode > "$out/$name/deck.sp"
+                printf 'set num_threads=1\n' > "$out/$name/.spiceinit"
             done
         done
     done
 done
 
-# One ngspice thread a run, JOBS runs at a time, CASES picks some by name
+# One ngspice thread a run and a limit in CPU seconds, JOBS runs at a time
 cd "$out"
-rm -f ./*.out
-ls ${CASES:-*}.sp | xargs -P "${JOBS:-2}" -I{} sh -c 'OMP_NUM_THREADS=1 ngspice -b {} > {}.out 2>&1'
+ls -d ${CASES:-*} | xargs -P "${JOBS:-2}" -I{} sh -c \
+    "cd {} && ulimit -t $cpu && OMP_NUM_THREADS=1 ngspice -b deck.sp > deck.out 2>&1 || true"
 
 printf '%-26s %10s %10s %10s %12s %s\n' case held_v final_v end_v t_start_us verdict
 status=0
-for file in ${CASES:-*}.sp; do
-    log=$file.out
-    name=${file%.sp}
+for name in $(ls -d ${CASES:-*}); do
+    log=$name/deck.out
     held=$(awk '$1=="held_v"{print $3}' "$log")
     final=$(awk '$1=="final_v"{print $3}' "$log")
     end=$(awk '$1=="end_v"{print $3}' "$log")

@@ -1,12 +1,10 @@
 * vtref tap study: box of every trim code over temperature and supply
-* Run from the project root on a copy with the section filled in, for example
-*   sed "s/CORNER/tt/" benches/study/tap_box.sp > build/study/tap_box_tt.sp
-*   ngspice -b build/study/tap_box_tt.sp
-* The mux carries no DC current, so code k gives v(t k) and one sweep serves all
-* 32 codes. Temperature is swept in 1 C steps as a DC sweep, which carries each
+* Run through tap_box.sh, which fills in LIBRARY, SECTION, SCHEMATIC, RUNNING_STATE
+* and STEP. The mux carries no DC current, so code k gives v(t k) and one sweep
+* serves all 32 codes. Temperature is swept as a DC sweep, which carries each
 * solution to the next point and so stays on the running state.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice CORNER
-.include netlist/schematic/vtref.spice
+.lib LIBRARY SECTION
+.include SCHEMATIC
 .param vdd=1.4
 Vdd vdd 0 {vdd}
 Vt0 trim0 0 {vdd}
@@ -15,26 +13,51 @@ Vt2 trim2 0 {vdd}
 Vt3 trim3 0 0
 Vt4 trim4 0 {vdd}
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtref
-.nodeset v(xdut.a)={vdd-0.75} v(xdut.g)=0.42 v(xdut.vcn)=0.7 v(xdut.su)=0 v(xdut.n2d)=0.2 v(xdut.src2)=0.06
+.include RUNNING_STATE
 
 .control
 let high = vector(32)*0 - 10
 let low = vector(32)*0 + 10
+let high_nominal = vector(32)*0 - 10
+let low_nominal = vector(32)*0 + 10
 let typical = vector(32)
 foreach supply 1.2 1.4 1.6
   alterparam vdd=$supply
   reset
-  dc temp -40 125 1
+  dc temp -40 125 STEP
 
-  * every sweep point must be the running reference with an ordered string
-  if vecmin(v(xdut.src2)) < 0.03
-    echo "error: the reference is not running somewhere at $supply V"
+  * RUNNING STATE AT EVERY POINT
+  * As in the dc bench: V(R1) up, R2 carrying R1's current (80 and 18 units) and
+  * every tap below vdd, or the sweep has found the dead or a non-physical state.
+  let lowest = vecmin(v(xdut.src2))
+  if lowest < 0.02
+    echo "error: V(R1) falls to $&lowest V at $supply V, not the running reference"
+    quit 1
+  end
+  let ladder = (v(xdut.t31) - v(xdut.n3)) * 18 / (80 * v(xdut.src2))
+  let ladder_low = vecmin(ladder)
+  let ladder_high = vecmax(ladder)
+  if vecmax(abs(ladder - 1)) > 0.2
+    echo "error: R2 carries $&ladder_low to $&ladder_high times the current of R1 at $supply V, not the running reference"
+    quit 1
+  end
+  if vecmax(v(xdut.t31)) > $supply
+    echo "error: tap 31 rises above vdd at $supply V, not the running reference"
     quit 1
   end
   if vecmin(v(xdut.t0) - v(xdut.n3)) < 0
     echo "error: tap 0 below N3 somewhere at $supply V"
     quit 1
   end
+
+  * 27 C by linear interpolation, exact when it is a point of the sweep
+  let scale = "temp-sweep"
+  let upper = 1
+  while scale[upper] < 27
+    let upper = upper + 1
+  end
+  let lower = upper - 1
+  let weight = (27 - scale[lower]) / (scale[upper] - scale[lower])
 
   let k = 0
   while k < 32
@@ -54,13 +77,17 @@ foreach supply 1.2 1.4 1.6
       let low[k] = vecmin(tap)
     end
     if $supply = 1.4
-      let typical[k] = tap[67]
+      let typical[k] = tap[lower] + weight * (tap[upper] - tap[lower])
+      let high_nominal[k] = vecmax(tap)
+      let low_nominal[k] = vecmin(tap)
     end
     let k = k + 1
   end
 end
 
+* BEST CODE
 let box = (high - low) / typical * 100
+let box_nominal = (high_nominal - low_nominal) / typical * 100
 let best = 0
 let k = 1
 while k < 32
@@ -70,9 +97,11 @@ while k < 32
   let k = k + 1
 end
 let best_box = box[best]
+let best_box_nominal = box_nominal[best]
 let best_typical = typical[best]
 echo "best_code = $&best"
 echo "box_pct = $&best_box"
+echo "box_temperature_pct = $&best_box_nominal"
 echo "vref_typ_v = $&best_typical"
 print box
 .endc

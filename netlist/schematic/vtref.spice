@@ -234,11 +234,12 @@ XP6_2 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XP6_3 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 XP6_4 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
 
-* drain-equalising cascodes, N4a makes N1 a diode from g
-XN4a_1 g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-XN4a_2 g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-XN4a_3 g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-XN4a_4 g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+* Drain-equalising cascodes, N4a makes N1 a diode from g. N4a has an eighth of
+* N4's W/L, so its gate-source voltage is about Vt ln 8 higher and n1d sits that
+* much below n2d, which gives N1 the drain-source voltage of N2. With four units
+* like N4, N4a itself left saturation at 125 C, because node g is only VGS(N1)
+* above ground.
+XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
 XN4_1 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 XN4_2 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 XN4_3 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2

@@ -14,12 +14,12 @@ gurvtr sizes a trimmable threshold-voltage reference on sky130A and carries one 
 | folder | contents |
 | --- | --- |
 | `netlist/schematic/` | `vtref.spice`, the hand-written schematic at first sizes, with the cells `vtref_pair` and `vtref_res` |
-| `mag/` | Magic Tcl generators of the cell layouts, run by `make layout` into `build/gds/` |
-| `benches/` | sign-off benches (`dc.sp`) and studies run outside CI (`study/`) |
+| `mag/` | Magic Tcl generators of the cell layouts, run by `make layout` through `magic_build.sh` into `build/gds/`, and `res_centroids.py`, which reads the resistor array's centroids back from its GDS |
+| `benches/` | sign-off benches (`dc.sp`), the running-state node set that every bench and study reads (`running_state.spice`), and studies run outside CI (`study/`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`pending`) |
 | `gurvtr/` | the Python package |
 | `tests/` | pytest files, our own inputs in `cases/`, files from elsewhere in `fixtures/` |
-| `doc/` | the design review table and the notes on the schematic |
+| `doc/` | the design review table and the notes on the schematic, the cells and the devices |
 
 The schematic is checked before anything is built from it, and a failed check stops the build:
 
@@ -36,7 +36,11 @@ On a fresh machine, two commands are needed:
     make
     make test
 
-`make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs. Today that builds the netlist (`build/netlist/vtref.spice`) and the cell layouts (`build/gds/`). `make test` runs the tests. `gurvtr check-netlist PATH` checks any netlist against the rules above. The sizing steps `size`, `trim` and `datasheet` are not written yet and exit with status 2.
+`make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs. Today that builds the netlist (`build/netlist/vtref.spice`) and the cell layouts (`build/gds/`). A layout build fails when Magic writes anything on stderr, which is where it reports an unknown layer, a Tcl error or a missing cell, because its exit status stays 0 after those. `make test` runs the tests. `gurvtr check-netlist PATH` checks any netlist against the rules above. The sizing steps `size`, `trim` and `datasheet` are not written yet and exit with status 2.
+
+`gurvtr headroom` runs the dc bench on the schematic at every corner of the limits file, at -40, 27 and 125 C and at 1.2 and 1.6 V. It prints the margin over 4 kT/q of N1, N2, N4, N4a, N5 and P8 and the mirror ratios I1/I2 and I3/I2, and exits with status 1 when a margin is below zero or a mirror ratio moves by more than 0.3 % between the supply ends. `--schematic PATH` judges another netlist.
+
+The studies in `benches/study/` run outside CI, each run in its own folder under `build/study/` with one ngspice thread and a limit in CPU seconds: `tap_box.sh` gives the box of every trim code at each kit section, and `startup_cases.sh` starts the schematic from dead nodes and from supply ramps.
 
 Simulations run ngspice in batch mode with one thread, each in its own folder under `build/ngspice/`. A run is limited in CPU seconds rather than wall time, so a loaded machine does not cause false time-outs. A run that reaches its limit raises an error, as does any ngspice error line or a requested value that is missing or not a number.
 
