@@ -26,7 +26,7 @@ The first schematic of the reference is `netlist/schematic/vtref.spice`. It foll
 | mux | 31 two-to-one cells in a binary tree | lvt transmission gates | nfet W 1 um, L 0.15 um, pfet W 1 um, L 0.35 um |
 | trim inverters | complement and buffered bit of each trim input | nfet_01v8, pfet_01v8 | W 0.42 um, L 0.5 um |
 
-The cascode gates of P4 to P6 are tied to node a. P4 to P6 are eight times as wide and eight times shorter than P1 to P3, so the first stage runs at VSG(P2) - VSG(P5), which is 0.16 to 0.24 V over all corners. No vcp branch is needed, and no second loop forms through one. The cascodes are drawn at L 2 um. On this schematic L 1 um changes little: the output moves 1.10 mV instead of 1.17 mV from 1.2 to 1.6 V at tt, 27 C (`gurvtr headroom` on each netlist of the tap study below), and the best-code box is within 0.05 % of the L 2 um figure at every section. The larger gain once seen for L 2 um (0.1 to 0.15 %) came from an earlier version of the schematic and is not reproduced here.
+The cascode gates of P4 to P6 are tied to node a. P4 to P6 are eight times as wide and eight times shorter than P1 to P3, so the first stage runs at VSG(P2) - VSG(P5), which is 0.16 to 0.24 V over all corners. No vcp branch is needed, and no second loop forms through one. The cascodes are drawn at L 2 um. On this schematic L 1 um changes little: the output moves 1.10 mV instead of 1.17 mV from 1.2 to 1.6 V at tt, 27 C (`gurvtr headroom --schematic` on the netlist that each run of the tap study below copies into its folder), and the best-code box is within 0.05 % of the L 2 um figure at every section. The larger gain once seen for L 2 um (0.1 to 0.15 %) came from an earlier version of the schematic and is not reproduced here.
 
 N5 sits on a string of about 12.2 R1 and carries a quarter of a core branch at a quarter of N4's width, so N4's source, and with it N2's drain, sits near 3 V(R1). This follows V(R1) over corner and temperature. N4a has an eighth of N4's W/L, so its gate-source voltage is about Vt ln 8 higher, n1d sits that much below n2d, and N1 runs at about N2's drain-source voltage. N4a's drain is node g, only VGS(N1) above ground, and as four units like N4 it fell 22 to 63 mV below the 4 kT/q edge at 125 C.
 
