@@ -1,9 +1,10 @@
 VENV := .venv
 INSTALLED := $(VENV)/installed.stamp
+SIZES := build/gurvtr/sizes.json
 
-.PHONY: all netlist layout test clean
+.PHONY: all extract size netlist layout test clean
 
-all: netlist layout
+all: layout
 
 # PYTHON ENVIRONMENT
 $(VENV)/bin/python:
@@ -14,12 +15,26 @@ $(INSTALLED): pyproject.toml | $(VENV)/bin/python
 	touch $@
 
 # DESIGN
-netlist: $(INSTALLED)
-	$(VENV)/bin/gurvtr netlist
+# Status 3 of gurvtr extract means the table is written but some of its own checks
+# failed. Those are the misses listed in signoff/pending, and tests/test_extract_run.py
+# holds every check to its listed state, so the build goes on.
+extract: $(INSTALLED)
+	@status=0; $(VENV)/bin/gurvtr extract || status=$$?; \
+	if [ $$status -eq 3 ]; then \
+		echo "extract: build/gurvtr/devices.csv is written; the checks out of limit are listed in signoff/pending"; \
+	elif [ $$status -ne 0 ]; then \
+		exit $$status; \
+	fi
+
+size: extract
+	$(VENV)/bin/gurvtr size
+
+netlist: size
+	$(VENV)/bin/gurvtr netlist --sizes $(SIZES)
 
 layout: netlist
 	@if [ -f mag/Makefile ]; then \
-		$(MAKE) -C mag; \
+		$(MAKE) -C mag SIZES_TCL=../build/gurvtr/sizes.tcl; \
 	else \
 		echo "layout: no layout generator exists (mag/Makefile is missing)"; \
 		exit 1; \

@@ -1,14 +1,18 @@
 * vtref dc operating point at the nominal trim code
 .param vdd=1.4
 
-* SUPPLY AND TRIM CODE 21 (10101)
+* SUPPLY AND THE NETLIST'S NOMINAL TRIM CODE
 Vdd vdd 0 {vdd}
-Vt0 trim0 0 {vdd}
-Vt1 trim1 0 0
-Vt2 trim2 0 {vdd}
-Vt3 trim3 0 0
-Vt4 trim4 0 {vdd}
+Vt0 trim0 0 {vdd*(floor(vtref_nominal_code/1) - 2*floor(vtref_nominal_code/2))}
+Vt1 trim1 0 {vdd*(floor(vtref_nominal_code/2) - 2*floor(vtref_nominal_code/4))}
+Vt2 trim2 0 {vdd*(floor(vtref_nominal_code/4) - 2*floor(vtref_nominal_code/8))}
+Vt3 trim3 0 {vdd*(floor(vtref_nominal_code/8) - 2*floor(vtref_nominal_code/16))}
+Vt4 trim4 0 {vdd*(floor(vtref_nominal_code/16) - 2*floor(vtref_nominal_code/32))}
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtref
+
+* ladder units from the netlist, as vectors for the control block
+.csparam r1_units={vtref_r1_units}
+.csparam r2_units={vtref_r2_units}
 
 * saturation edge of a weak-inversion device, 4 kT/q
 Bvt4 vt4 0 V=4*8.617333e-5*(temper+273.15)
@@ -20,12 +24,12 @@ op
 
 * A dead core or a non-physical solution (ngspice can find one where the kit's
 * resistor voltage coefficient turns a unit negative) prints no figure, so the
-* run fails. Running, R2 (80 units) carries the current of R1 (18 units).
+* run fails. Running, R2 up to t31 carries the current of R1.
 if v(xdut.src2) < 0.02
   echo "error: V(R1) is $&v(xdut.src2) V, not the running reference"
   quit 1
 end
-let i3_i2_ladder = (v(xdut.t31) - v(xdut.n3)) * 18 / (80 * v(xdut.src2))
+let i3_i2_ladder = (v(xdut.t31) - v(xdut.n3)) * r1_units / (r2_units * v(xdut.src2))
 if abs(i3_i2_ladder - 1) > 0.2
   echo "error: R2 carries $&i3_i2_ladder times the current of R1, not the running reference"
   quit 1

@@ -35,13 +35,18 @@ command that made it.
        five kit sections, ratio 3.8 to 3.9, against 2.56 on the planning deck (not
        reproduced here).
      - Blocks ratio_agreement, can block box_variation.
-     - The trim range is centred on the schematic's own optimum. R1 is 18 units,
-       R2 is 49 units below tap 0 and 31 tap units, so one code is 1/18 of R1
-       (1.4 % of the ratio) and the range runs from ratio 2.72 to 4.44. The tool
-       will predict the code from a sweep of the whole block, with equation 13
-       as the hand check.
-     - ``trim:table``, ``proof:swept_optimum``, ``vtref:spec:ratio_agreement*``.
-       The tap study is ``benches/study/tap_box.sp``.
+     - ``gurvtr size`` places the range from the core deck's optima, not from
+       equation 13. The sized block has R1 of 12 units and R2 of 25 units below
+       tap 0 and 31 tap units, so one code is 1/12 of R1 (2.2 % of the ratio)
+       and the range runs from ratio 2.08 to 4.67. At the chosen size equation
+       13 gives 2.31 against 3.75 from the core deck at tt (-38 %), and
+       ``gurvtr size`` stops when the two part by more than 50 %. The trim step
+       will predict the code from the core deck, not from a whole-block sweep
+       (row 20).
+     - ``tests/test_size.py`` (hand check one step either side of its limit);
+       ``trim:table``, ``proof:swept_optimum``,
+       ``vtref:spec:ratio_agreement*``. The tap study is
+       ``benches/study/tap_box.sp``.
    * - 2
      - ngspice holds res_xhigh_po flat over temperature, so the silicon zero-TC
        ratio lies below the simulated one (9 to 19 % in the plan's review, 22 to
@@ -125,9 +130,11 @@ command that made it.
        pulls node a turns on every PMOS, and vcn follows through the bias branch.
        The start-up senses vcn, so it fires whenever the bias branch is off.
      - ``benches/study/startup_cases.sh``: forced dead nodes at constant vdd, 10 us
-       and 10 ms ramps, at every kit section, -40 and 125 C, 1.2 and 1.6 V
-       (results in the schematic note). The start-up bench must include the dead
-       start and the 10 ms ramp: ``vtref:spec:startup_time*``.
+       and 10 ms ramps, at every kit section, -40 and 125 C, 1.2 and 1.6 V.
+       On the first sizes all 20 dead starts and 20 ramps of 10 us settle, and
+       the 10 ms ramp settles at the four crossings where it was run (schematic
+       note). The start-up bench must include the dead start and the 10 ms ramp:
+       ``vtref:spec:startup_time*``.
    * - 11
      - A vcn replica of N4 over a copy of N2 and a string equal to R1 at a quarter
        of the current cannot put N2's drain in its window. In the schematic the
@@ -188,7 +195,11 @@ command that made it.
        carries R1's current within 20 % and vref (in the tap study, tap 31) lies
        below vdd, at every point of a sweep. The start-up study makes the same
        test of its operating point, steps at most 50 ns, and calls a run
-       non-physical when R1's top falls below -0.1 V. The tap study's former
+       non-physical when R1's top falls below -0.1 V after the release or a tap
+       ends outside 0 V to vdd. Its dead start at sf, -40 C, 1.6 V, with the
+       hold switches closed at time 0, began on tap 0 at 2.87 V and tap 21 at
+       -0.33 V and never left, so the switches now close over the first
+       microsecond from the running state. The tap study's former
        short node set put the first schematic at vref 1.756 V and t31 at -0.38 V
        at ff, 125 C, 1.2 V. A node set with t0 at 0.58 V put the operating point at
        tt, 125 C, 1.6 V on n3 at -0.64 V, and the dc bench refused it, so t0 is
@@ -215,7 +226,10 @@ command that made it.
      - ``gurvtr headroom`` prints every margin at every point;
        ``tests/test_headroom.py`` holds them above zero, tests each limit one
        step either side, and requires the first N4a to fail at ff_hot, 125 C.
-       The sizing search must keep them (``size:ztc_ratio``).
+       ``gurvtr size`` holds N1, N2, N4, N4a and N5 at 10 mV or more in both
+       columns at every corner (``tests/test_size.py``, one step either side).
+       On the sized schematic the least is N4a at 11.0 mV (sf_cold, 125 C,
+       1.6 V, ``gurvtr headroom``), against 11.5 mV in the core deck.
    * - 17
      - The part of R2 that sets vref was off R1's centroid. Read back from the
        built GDS, the section up to t21 lay 3.92 um right of and 0.81 um below
@@ -251,7 +265,11 @@ command that made it.
        fs_hot, 125 C, I3/I2 moves from 1.0062 to 1.0080.
      - ``tests/test_headroom.py`` (budget, one step either side of it, and the
        device-current I3/I2 against the same ratio from the voltages across R2
-       and R1); the box row's supply share, ``vtref:spec:box_variation*``.
+       and R1); ``gurvtr size`` holds both changes to 0.3 % at every corner, with
+       P1 to P3 length and the cascode size as knobs (``tests/test_size.py``).
+       On the sized schematic I3/I2 moves by at most 0.19 % (fs_hot, 125 C) and
+       I1/I2 by 0.15 % (``gurvtr headroom``); the box row's supply share,
+       ``vtref:spec:box_variation*``.
    * - 20
      - A code predicted from a whole-block sweep agrees with the box bench by
        construction, because the mux carries no current and that sweep holds
@@ -270,19 +288,28 @@ command that made it.
        reaches 1.59 to 1.72 % (figures of the second review round, not
        reproduced here). Code 4 can fall to about 0 with mismatch and res high.
      - Silicon misses the box row, and the trim range is too narrow.
-     - Not mended in this issue. The sizing step moves the base of the range
-       below the silicon optimum less three sigma and two codes, and the silicon
-       box is a design target of 1.0 %.
-     - ``size:ztc_ratio``, ``trim:table`` (silicon column),
-       ``vtref:spec:box_variation*``.
+     - ``gurvtr size`` judges every candidate with the kit's drift applied to
+       every resistor as well as flat, picks the least box with drift among
+       those under 1.5 % as simulated, and sets the base of the range so that
+       the optima of both columns, widened by three sigma and two codes, lie
+       within taps 0 to 31. The sized block's optima are codes 18 to 20 as
+       simulated and 10 to 11 with drift, from tap 0 at 25 units of R1's 12,
+       and its worst box is 1.136 % as simulated and 1.337 % with drift (core
+       deck, ``doc/sizing.md``). The 1.0 % target with drift is not reached.
+     - ``tests/test_size.py`` (trim range one code either side, choice in both
+       orders); ``trim:table`` (silicon column), ``vtref:spec:box_variation*``.
    * - 22
      - One whole-block sweep on the box grid takes about 36 s at ss, so a search
        rerun in CI does not fit the 3-minute tool budget.
      - CI time.
-     - Not built yet. The search runs on a coarse temperature grid with a capped
-       number of evaluations, a wider search runs outside CI with its record
-       committed, and CI evaluates only the chosen candidate.
-     - ``size:ztc_ratio``, ``size:netlist``; ``.ci/run`` stage times.
+     - The search runs on a core deck, 48 candidates an ngspice process, with
+       temperature in steps of about 7 C. ``gurvtr size --wide`` runs all three
+       stages outside CI and commits the record; ``gurvtr size`` evaluates the
+       ten best again in 12 to 14 s on 2 workers and stops if a figure moved.
+       The second and third stages of the last wide run took 994 s on 2
+       workers; the first stage's 1152 candidates came from an earlier run.
+     - ``gurvtr size`` timing line, ``.ci/run`` stage times,
+       ``doc/sizing.md``.
    * - 23
      - Own checks passed silently. ``threshold_check`` passed 0.30 V against
        0.15 V, and its limit grew with the pfet's n, which passed a 0.138 V gap

@@ -1,14 +1,11 @@
 import argparse
-import shutil
 import sys
 from pathlib import Path
 
-from gurvtr import corners, extract, fits, headroom, ngspice, netlist
+from gurvtr import corners, extract, fits, headroom, ngspice, netlist, schematic, size
 from gurvtr.kit import KitError
 
-SCHEMATIC_NETLIST = Path("netlist/schematic/vtref.spice")
-BUILD_NETLIST = Path("build/netlist/vtref.spice")
-LATER_STEPS = ("size", "trim", "datasheet")
+LATER_STEPS = ("trim", "datasheet")
 
 
 def check_netlist(arguments) -> int:
@@ -26,11 +23,26 @@ def check_netlist(arguments) -> int:
 
 
 def build_netlist(arguments) -> int:
-    if check_netlist(argparse.Namespace(path=SCHEMATIC_NETLIST)) != 0:
+    # Stale outputs go first, so a failed run leaves nothing for the layout to build from
+    for path in (schematic.NETLIST, schematic.SIZES_TCL):
+        path.unlink(missing_ok=True)
+    try:
+        sizes = schematic.read(arguments.sizes)
+    except schematic.SizesError as error:
+        for problem in error.problems:
+            print(problem, file=sys.stderr)
+        print(f"gurvtr netlist: {len(error.problems)} problem(s) in the sizes, nothing written", file=sys.stderr)
         return 1
-    BUILD_NETLIST.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(SCHEMATIC_NETLIST, BUILD_NETLIST)
-    print(f"wrote {BUILD_NETLIST}")
+
+    schematic.NETLIST.parent.mkdir(parents=True, exist_ok=True)
+    schematic.NETLIST.write_text(schematic.netlist_text(sizes, arguments.sizes))
+    if check_netlist(argparse.Namespace(path=schematic.NETLIST)) != 0:
+        schematic.NETLIST.unlink()
+        return 1
+
+    schematic.SIZES_TCL.parent.mkdir(parents=True, exist_ok=True)
+    schematic.SIZES_TCL.write_text(schematic.tcl_text(sizes, arguments.sizes))
+    print(f"wrote {schematic.NETLIST} and {schematic.SIZES_TCL}")
     return 0
 
 
@@ -57,6 +69,14 @@ def check_headroom(arguments) -> int:
         return 1
 
 
+def size_reference(arguments) -> int:
+    try:
+        return size.run(wide=arguments.wide, workers=arguments.jobs)
+    except (KitError, corners.CornerError, size.SizeError, ngspice.NgspiceError) as error:
+        print(f"gurvtr size: {error}", file=sys.stderr)
+        return 1
+
+
 def not_written(arguments) -> int:
     print(f"gurvtr {arguments.command}: not written yet", file=sys.stderr)
     return 2
@@ -70,7 +90,8 @@ def main(argv=None) -> int:
     checker.add_argument("path", type=Path)
     checker.set_defaults(action=check_netlist)
 
-    builder = commands.add_parser("netlist", help=f"check {SCHEMATIC_NETLIST} and copy it to {BUILD_NETLIST}")
+    builder = commands.add_parser("netlist", help=f"type out {schematic.NETLIST} and {schematic.SIZES_TCL} from the sizes")
+    builder.add_argument("--sizes", type=Path, default=schematic.SIZES, metavar="PATH", help=f"sizes file (default: {schematic.SIZES})")
     builder.set_defaults(action=build_netlist)
 
     extractor = commands.add_parser("extract", help="characterise the unit devices at every corner of the limits file")
@@ -85,6 +106,11 @@ def main(argv=None) -> int:
     margins.add_argument("--schematic", type=Path, default=headroom.SCHEMATIC, metavar="PATH",
                          help=f"netlist to judge (default: {headroom.SCHEMATIC})")
     margins.set_defaults(action=check_headroom)
+
+    sizer = commands.add_parser("size", help="size vtref for the least box at every corner, from the search record")
+    sizer.add_argument("--wide", action="store_true", help=f"run the whole search first and rewrite {size.RECORD} (most of an hour on 2 workers)")
+    sizer.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time (default: 2)")
+    sizer.set_defaults(action=size_reference)
 
     for step in LATER_STEPS:
         commands.add_parser(step, help="not written yet").set_defaults(action=not_written)

@@ -17,6 +17,7 @@ BUILD = Path("build")
 TABLE = BUILD / "gurvtr" / "devices.csv"
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 COLUMNS = ("device", "corner", "figure", "value", "unit", "source")
+CHECKS_FAILED = 3
 
 
 @dataclass(frozen=True)
@@ -862,8 +863,9 @@ def extract(corner_names=None, device_names=None, workers: int = 2, per_point: i
         write_note(note, result.rows, result.checks, result.failures, chosen_corners, timing, command)
         report(f"extract: wrote {note}")
 
+    # Status 3 tells make that the table was written although some checks failed
     failed = [check for check in result.checks if not check.passed]
     if failed or result.failures:
         report(f"extract: {len(failed)} second check(s) out of limit, {len(result.failures)} figure(s) or check(s) could not be made")
-        return 1
+        return CHECKS_FAILED
     return 0

@@ -1,9 +1,10 @@
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from gurvtr import corners, fits, ngspice
+from gurvtr import corners, fits, netlist, ngspice
 from gurvtr.kit import find_kit
 
 DC_BENCH = Path("benches/dc.sp")
@@ -21,20 +22,27 @@ SUPPLIES = (1.2, 1.6)
 # Budget for the change of a mirror ratio from 1.2 to 1.6 V, part of the box's supply share
 MIRROR_SUPPLY_LIMIT = 0.003
 
-# Device currents are read by schematic instance name, so these probes serve only the
-# schematic. The bench itself prints only node voltages, which survive extraction.
-PROBES = [
-    *(f"let i{branch} = " + " + ".join(f"@m.xdut.xp{branch}_{unit}.msky130_fd_pr__pfet_01v8_lvt[id]" for unit in range(1, 5))
-      for branch in (1, 2, 3)),
-    "let i1_over_i2 = i1 / i2",
-    "let i3_over_i2 = i3 / i2",
-    'echo "i1_over_i2 = $&i1_over_i2"',
-    'echo "i3_over_i2 = $&i3_over_i2"',
-]
-
 
 class HeadroomError(RuntimeError):
     pass
+
+
+# Device currents are read by schematic instance name, so these probes serve only the
+# schematic. The bench itself prints only node voltages, which survive extraction.
+def probes(schematic: Path) -> list[str]:
+    top = netlist.read(schematic).subckts.get(netlist.TOP)
+    lines = []
+    for branch in (1, 2, 3):
+        units = [item.name.lower() for item in (top.instances if top else []) if re.fullmatch(rf"xp{branch}_\d+", item.name.lower())]
+        if not units:
+            raise HeadroomError(f"{schematic} has no units of P{branch} (XP{branch}_1 and on) to probe.")
+        lines.append(f"let i{branch} = " + " + ".join(f"@m.xdut.{unit}.msky130_fd_pr__pfet_01v8_lvt[id]" for unit in units))
+    return lines + [
+        "let i1_over_i2 = i1 / i2",
+        "let i3_over_i2 = i3 / i2",
+        'echo "i1_over_i2 = $&i1_over_i2"',
+        'echo "i3_over_i2 = $&i3_over_i2"',
+    ]
 
 
 @dataclass(frozen=True)
@@ -65,7 +73,7 @@ def dc_deck(point: Point, header: str, schematic: Path = SCHEMATIC, bench: Path 
         if words and words[0].lower() == ".include" and not Path(words[1]).is_absolute():
             line = f".include {(root / words[1]).resolve()}"
         if line.strip().lower() == ".endc":
-            body += PROBES
+            body += probes(schematic)
         body.append(line)
     if ".endc" not in [line.strip().lower() for line in body]:
         raise HeadroomError(f"{bench} has no .endc line to put the current probes before.")

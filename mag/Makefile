@@ -1,16 +1,23 @@
 # Cell layouts from the Magic generators, GDS into build/gds
 GDS = ../build/gds
 CELLS = vtref_pair vtref_res
+SIZES_TCL ?= ../build/gurvtr/sizes.tcl
 PYTHON_EXE ?= python3
 
 all: $(CELLS:%=$(GDS)/%.gds)
 
-$(GDS)/%.gds: %.tcl magic_build.sh
-	sh magic_build.sh $< $@
+$(GDS)/%.gds: %.tcl magic_build.sh $(SIZES_TCL)
+	VTREF_SIZES=$(SIZES_TCL) sh magic_build.sh $< $@
 
-# centroids of R1 and the R2 sections, read back from the built GDS
-centroids: $(GDS)/vtref_res.gds
-	$(PYTHON_EXE) res_centroids.py $<
+$(SIZES_TCL):
+	@echo "$@ is missing; gurvtr netlist writes it" >&2
+	@exit 1
+
+# centroids read back from the built GDS, R1 against the section up to the nominal code
+centroids: $(GDS)/vtref_pair.gds $(GDS)/vtref_res.gds $(SIZES_TCL)
+	$(PYTHON_EXE) pair_centroids.py $(GDS)/vtref_pair.gds
+	$(PYTHON_EXE) res_centroids.py $(GDS)/vtref_res.gds \
+		--nominal "$$(awk '$$1 == "set" && $$2 == "nominal_code" { print $$3 }' $(SIZES_TCL))"
 
 clean:
 	rm -f $(CELLS:%=$(GDS)/%.gds) $(CELLS:%=$(GDS)/%.magic.log) $(CELLS:%=$(GDS)/%.magic.err)

@@ -4,6 +4,8 @@ import sys
 
 import klayout.db as kdb
 
+from gds_read import LayoutError, inner_point, layer_region, read_flat, read_labels
+
 # SKY130 GDS LAYERS
 POLY = (66, 20)
 POLY_RESISTOR = (66, 13)
@@ -15,10 +17,6 @@ NOMINAL_CODE = 21
 CODES = (0, 21, 31)
 
 
-class LayoutError(Exception):
-    pass
-
-
 class Unit:
     def __init__(self, x, y, nets):
         self.x = x
@@ -26,34 +24,6 @@ class Unit:
         self.nets = nets
         self.role = None
         self.position = None
-
-
-def read_flat(path):
-    layout = kdb.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise LayoutError(f"cannot read {path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise LayoutError(f"{path} has {len(tops)} top cells, not one")
-    top = tops[0]
-    top.flatten(-1, True)
-    return layout, top
-
-
-def layer_region(layout, top, gds_layer):
-    index = layout.find_layer(*gds_layer)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(top.begin_shapes_rec(index))
-
-
-def inner_point(polygon):
-    # the mean of a convex piece's corners lies inside the polygon
-    piece = polygon.decompose_convex()[0]
-    points = list(piece.each_point())
-    return kdb.Point(sum(p.x for p in points) // len(points), sum(p.y for p in points) // len(points))
 
 
 # CONNECTIVITY
@@ -94,22 +64,7 @@ def extract(layout, top):
             raise LayoutError(f"an end of the resistor body at ({x:.3f}, {y:.3f}) is on no net")
         units.append(Unit(x, y, nets))
 
-    labels = {}
-    for number in LABELLED:
-        region = stack[1 + CONDUCTORS.index((number, 20))]
-        for purpose in TEXT_PURPOSES:
-            index = layout.find_layer(number, purpose)
-            if index is None:
-                continue
-            for shape in top.shapes(index).each():
-                if not shape.is_text():
-                    continue
-                text = shape.text
-                net = net_at(region, kdb.Point(text.x, text.y))
-                if net is None:
-                    raise LayoutError(f"label {text.string} on {number}/{purpose} is off its metal")
-                if labels.setdefault(text.string, net) != net:
-                    raise LayoutError(f"label {text.string} names two different nets")
+    labels = read_labels(layout, top, LABELLED, TEXT_PURPOSES, lambda number: stack[1 + CONDUCTORS.index((number, 20))], net_at)
     return units, labels
 
 

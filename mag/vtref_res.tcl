@@ -1,9 +1,17 @@
+# SIZES
+if {![info exists env(VTREF_SIZES)]} {
+    error "VTREF_SIZES is not set; it names the sizes.tcl written by gurvtr netlist"
+}
+source $env(VTREF_SIZES)
+if {$r2_step_units != 1 || $r1_units % 2 || $r2_base_units % 2 == 0} {
+    error "the array takes an even r1_units, an odd r2_base_units and one unit between taps"
+}
+
 # GEOMETRY
-set unit_l 6.12
-set unit_w 0.69
+set unit_l $res_l
+set unit_w $res_w
 set pitch_x 1.5
 set row_channel 1.0
-set columns 51
 
 set track_w 0.3
 set track_pitch 0.56
@@ -23,18 +31,98 @@ set contact_w 0.17
 set edge_overhang 0.5
 
 # PLACEMENT
-# Offsets count columns from the centre column. Each column holds two units of
-# one chain in series, one in each row, so every full column is centred on the
-# channel between the rows. R1 and R2 units 1 to 48 take mirror places about
-# the centre column, and the tap columns take the odd offsets from the centre
-# outwards, one side and then two at a time on alternate sides. Tap columns
-# alternate with other columns because each of their 32 taps needs a riser gap
-# close by.
-set centre [expr {($columns - 1) / 2}]
-set r1_offsets {-22 -16 -10 -4 0 4 10 16 22}
-set tap_offsets {-1 1 3 -3 -5 5 7 -7 -9 9 11 -11 -13 13 15 -15}
-set below_t0 49   ;# R2 units from n3 up to t0
-set taps 32
+# Each column holds two units of one chain in series, one in each row, so every
+# full column is centred on the channel between the rows. R2 runs from n3 up
+# through its lower columns to t0, which falls on the bridge of the first tap
+# column, and on through the tap columns to t31.
+set r1_columns [expr {$r1_units / 2}]
+set lower_columns [expr {($r2_base_units - 1) / 2}]
+set tap_count [expr {$taps / 2}]
+set active [expr {$r1_columns + $lower_columns + $tap_count}]
+set columns [expr {$active + 2}]
+set below_t0 $r2_base_units
+
+# Places are kept as doubled offsets from the centre of the array, so they stay
+# whole numbers when the centre falls in a gap (an even count of columns).
+proc column_of {offset} {
+    return [expr {($offset + $::columns - 1) / 2}]
+}
+
+set places {}
+for {set column 1} {$column < $columns - 1} {incr column} {
+    lappend places [expr {2 * $column - ($columns - 1)}]
+}
+
+# Tap columns take every other place from the centre outwards, first one left
+# of the centre and then two at a time on alternate sides, so the section is
+# back on the centre after every even number of them. They alternate with other
+# columns because each of their 32 taps needs a riser gap close by. With an even
+# count of columns the two places at the centre are left to R1 and R2, because
+# tap columns there would leave the 32 taps only 31 gaps to rise in.
+set first [expr {$columns % 2 ? 2 : 3}]
+set tap_places {}
+for {set step 0} {$step < $tap_count / 2} {incr step} {
+    set offset [expr {$first + 4 * $step}]
+    if {$step % 2} {
+        lappend tap_places $offset [expr {-$offset}]
+    } else {
+        lappend tap_places [expr {-$offset}] $offset
+    }
+}
+set free [lmap offset $places {expr {$offset in $tap_places ? [continue] : $offset}}]
+
+# R1 and the lower columns of R2 take mirror places about the centre. With an
+# odd count of columns the chain with an odd count of columns holds the centre
+# one. With an even count and both chains odd, each holds one of the two places
+# at the centre, which leaves R1's centroid a fraction of a pitch off it.
+set r1_places {}
+set lower_places {}
+set odd_r1 [expr {$r1_columns % 2}]
+set odd_lower [expr {$lower_columns % 2}]
+if {$columns % 2} {
+    if {$odd_r1} {
+        lappend r1_places 0
+    } else {
+        lappend lower_places 0
+    }
+} elseif {$odd_r1 && $odd_lower} {
+    lappend r1_places 1
+    lappend lower_places -1
+}
+
+# R1 spreads evenly over the width of the array: each place on the right goes to
+# the free place nearest its share of the width, nearer the centre on a tie.
+# The outermost pair must lie beyond the tap columns, because the taps use every
+# riser gap among them and src2 rises beside R1's first column.
+set taken [concat $r1_places $lower_places]
+set right [lsort -integer [lmap offset $free {expr {$offset > 0 && $offset ni $taken ? $offset : [continue]}}]]
+set tap_edge [tcl::mathfunc::max {*}$tap_places]
+set shares [expr {$r1_columns / 2}]
+for {set share 1} {$share <= $shares} {incr share} {
+    set target [expr {($share - ($r1_columns % 2 ? 0.0 : 0.5)) * 2.0 * $active / $r1_columns}]
+    set best {}
+    foreach offset $right {
+        if {$share == $shares && $offset < $tap_edge} {
+            continue
+        }
+        if {$best eq {} || abs($offset - $target) < abs($best - $target) - 1e-9} {
+            set best $offset
+        }
+    }
+    if {$best eq {}} {
+        error "no place is left for R1 beyond the tap columns"
+    }
+    lappend r1_places $best [expr {-$best}]
+    set index [lsearch -exact $right $best]
+    set right [lreplace $right $index $index]
+}
+set lower_places [concat $lower_places [lmap offset $free {
+    expr {$offset in $r1_places || $offset in $lower_places ? [continue] : $offset}
+}]]
+
+if {[llength $r1_places] != $r1_columns || [llength $lower_places] != $lower_columns} {
+    error "R1 and R2 below t0 hold [llength $r1_places] and [llength $lower_places] columns, not $r1_columns and $lower_columns"
+}
 
 # DRAWING HELPERS
 # Coordinates are in um, rounded to the 5 nm grid.
@@ -113,29 +201,15 @@ set head_w [expr {$head_x2 - $head_x1}]
 set channel_y [expr {$unit_half_h + $row_channel / 2.0}]
 
 # CHAIN ORDER
-proc offset_columns {offsets} {
-    return [lmap offset $offsets {expr {$::centre + $offset}}]
-}
-
-set chain(r1) [offset_columns $r1_offsets]
-set tap_columns [offset_columns $tap_offsets]
-set left {}
-set right {}
-for {set column 1} {$column < $columns - 1} {incr column} {
-    if {$column in $chain(r1) || $column in $tap_columns} {
-        continue
-    }
-    if {$column < $centre} {
-        lappend left $column
-    } else {
-        lappend right $column
-    }
-}
+# R1 runs from left to right. R2 runs through the left half of its lower columns
+# inwards from n3, then the right half outwards, then the tap columns.
+set chain(r1) [lsort -integer [lmap offset $r1_places {column_of $offset}]]
+set tap_columns [lmap offset $tap_places {column_of $offset}]
+set left [lsort -integer [lmap offset $lower_places {expr {$offset < 0 ? [column_of $offset] : [continue]}}]]
+set right [lsort -integer [lmap offset $lower_places {expr {$offset >= 0 ? [column_of $offset] : [continue]}}]]
 set chain(r2) [concat $left $right $tap_columns]
+puts "vtref_res: R1 in columns $chain(r1), R2 in $chain(r2) of 0 to [expr {$columns - 1}]"
 
-if {[llength $chain(r1)] != 9 || [llength $chain(r2)] != 40} {
-    error "the chains hold [llength $chain(r1)] and [llength $chain(r2)] columns, not 9 and 40"
-}
 if {$below_t0 != 2 * [llength $left] + 2 * [llength $right] + 1} {
     error "t0 does not fall in the first tap column"
 }

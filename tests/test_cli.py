@@ -7,10 +7,18 @@ from gurvtr.cli import main
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.mark.parametrize("step", ["size", "trim", "datasheet"])
+@pytest.mark.parametrize("step", ["trim", "datasheet"])
 def test_later_steps(step, capsys):
     assert main([step]) == 2
     assert "not written yet" in capsys.readouterr().err
+
+
+def test_size_without_devices_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "vtref.limits.toml").write_text((Path(__file__).resolve().parent.parent / "signoff" / "vtref.limits.toml").read_text())
+    assert main(["size"]) == 1
+    assert "devices.csv is missing; run gurvtr extract first" in capsys.readouterr().err
 
 
 def test_check_netlist_good(capsys):
@@ -23,27 +31,21 @@ def test_check_netlist_bad(capsys):
     assert "R5 in vtref_res" in capsys.readouterr().out
 
 
-def test_netlist_copies(tmp_path, monkeypatch, capsys):
-    source = tmp_path / "netlist" / "schematic" / "vtref.spice"
-    source.parent.mkdir(parents=True)
-    source.write_text((CASES / "good.spice").read_text())
+def test_netlist_types_out(tmp_path, monkeypatch):
+    sizes = tmp_path / "build" / "gurvtr" / "sizes.json"
+    sizes.parent.mkdir(parents=True)
+    sizes.write_text((CASES / "sizes_first_schematic.json").read_text())
     monkeypatch.chdir(tmp_path)
     assert main(["netlist"]) == 0
-    assert (tmp_path / "build" / "netlist" / "vtref.spice").read_text() == source.read_text()
+    assert (tmp_path / "build" / "netlist" / "vtref.spice").is_file()
+    assert (tmp_path / "build" / "gurvtr" / "sizes.tcl").is_file()
 
 
-def test_netlist_refuses_bad(tmp_path, monkeypatch):
-    source = tmp_path / "netlist" / "schematic" / "vtref.spice"
-    source.parent.mkdir(parents=True)
-    source.write_text((CASES / "bad_taps.spice").read_text())
+def test_netlist_missing_sizes(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(tmp_path)
     assert main(["netlist"]) == 1
-    assert not (tmp_path / "build").exists()
-
-
-def test_netlist_missing(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    assert main(["netlist"]) == 1
+    assert "build/gurvtr/sizes.json: sizes file not found" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "netlist").exists()
 
 
 def test_extract_refuses_repeated_corner(tmp_path, capsys):

@@ -1,9 +1,12 @@
+from pathlib import Path
+
 import pytest
 
-from gurvtr import corners, headroom, ngspice
+from gurvtr import corners, headroom, ngspice, schematic
 from gurvtr.kit import find_kit
 from gurvtr.headroom import HeadroomError, Point
 
+FIRST_SIZES = Path(__file__).resolve().parent / "cases" / "sizes_first_schematic.json"
 SF_COLD = corners.choose(["sf_cold"])[0]
 FF_HOT = corners.choose(["ff_hot"])[0]
 COLD = Point(SF_COLD, -40.0, 1.2)
@@ -156,16 +159,24 @@ def test_mirror_ratio_against_ladder_voltages(schematic_results):
 
 def test_supply_current_against_hand_estimate(schematic_results):
     # Three core branches and the quarter-current bias branch carry 3.25 V(R1)/R1.
-    # R1 is 18 units of l 6.12 um at 2 kOhm/sq over w 0.634 um, plus two 92 Ohm heads.
+    # R1 is vtref_r1_units units of l 6.12 um at 2 kOhm/sq over w 0.634 um, plus two
+    # 92 Ohm heads.
+    line = next(line for line in headroom.SCHEMATIC.read_text().splitlines() if line.startswith(".param vtref_r1_units="))
+    r1_units = int(line.split()[1].split("=")[1])
     unit = 2000 * (6.12 - 0.0592) / 0.634 + 2 * 92
     figures = schematic_results[Point(corners.choose(["tt"])[0], 27.0, 1.2)]
-    estimate = 3.25 * figures["vr1_v"] / (18 * unit) * 1e6
+    estimate = 3.25 * figures["vr1_v"] / (r1_units * unit) * 1e6
     assert figures["idd_ua"] == pytest.approx(estimate, rel=0.05)
+
+
+def first_schematic_text() -> str:
+    # the first sizes, typed out with the bench constants
+    return schematic.netlist_text(schematic.read(FIRST_SIZES), FIRST_SIZES)
 
 
 def test_first_cascode_leaves_saturation_at_hot(tmp_path):
     # N4a as four units like N4, as first drawn, falls below the edge at ff_hot, 125 C
-    text = headroom.SCHEMATIC.read_text()
+    text = first_schematic_text()
     assert "XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2" in text
     units = "\n".join(f"XN4a_{unit} g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2" for unit in range(1, 5))
     first = tmp_path / "vtref_first_n4a.spice"
@@ -193,7 +204,7 @@ def test_dc_bench_refuses_a_reference_that_does_not_run(tmp_path):
 def test_dc_bench_refuses_the_non_physical_state(tmp_path):
     # The first N4a and a short node set put vref at 1.76 V and tap 31 at -0.38 V in
     # an operating point at ff, 125 C, 1.2 V (design review, row 15)
-    text = headroom.SCHEMATIC.read_text()
+    text = first_schematic_text()
     units = "\n".join(f"XN4a_{unit} g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2" for unit in range(1, 5))
     first = tmp_path / "vtref_first_n4a.spice"
     first.write_text(text.replace("XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2", units))

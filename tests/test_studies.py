@@ -48,9 +48,10 @@ def test_tap_study_fails_when_out_of_cpu_time(tmp_path):
     assert summary(result)["tt"]["best_code"] == "FAILED"
 
 
-@pytest.mark.parametrize("variant, lines", [("cascode_l1", 19), ("schematic", 0)])
+@pytest.mark.parametrize("variant, lines", [("cascode_l1", 18), ("schematic", 0)])
 def test_tap_study_variant_netlist(tmp_path, variant, lines):
-    # Only the L 2 um core devices change: four units each of P4, P5, P6 and N4, and P8, N4a and N5
+    # Only the L 2 um core devices change: four units each of P4, P5, P6 and N4, and P8
+    # and N5 (N4a is at L 3 um in the sized netlist)
     tap_study(tmp_path, "nosection", VARIANT=variant, CPU_SECONDS="1")
     changed = (tmp_path / variant / "nosection" / "vtref.spice").read_text().splitlines()
     original = SCHEMATIC.read_text().splitlines()

@@ -19,9 +19,11 @@ deck() {
     case $mode in
         dead)
             # Switches hold the dead state at full supply for 50 us, then let go.
-            # Initial conditions with uic gave non-physical starts at ss, 125 C.
+            # Initial conditions with uic gave non-physical starts at ss, 125 C, and
+            # switches closed at time 0 gave one at sf, -40 C, 1.6 V, so they close
+            # over the first microsecond, from the running state.
             source="Vdd vdd 0 dc $vdd"
-            initial="Vhold hold 0 dc 0 pwl(0 1 50u 1 50.1u 0)
+            initial="Vhold hold 0 dc 0 pwl(0 0 1u 1 50u 1 50.1u 0)
 Sa xdut.a vdd hold 0 hold
 Sg xdut.g 0 hold 0 hold
 Sn xdut.vcn 0 hold 0 hold
@@ -49,19 +51,21 @@ meas tran held_v find v(vref) at=49u"
 .temp $temp
 .options method=gear
 $source
-Vt0 trim0 0 $vdd
-Vt1 trim1 0 0
-Vt2 trim2 0 $vdd
-Vt3 trim3 0 0
-Vt4 trim4 0 $vdd
+Vt0 trim0 0 {$vdd*(floor(vtref_nominal_code/1) - 2*floor(vtref_nominal_code/2))}
+Vt1 trim1 0 {$vdd*(floor(vtref_nominal_code/2) - 2*floor(vtref_nominal_code/4))}
+Vt2 trim2 0 {$vdd*(floor(vtref_nominal_code/4) - 2*floor(vtref_nominal_code/8))}
+Vt3 trim3 0 {$vdd*(floor(vtref_nominal_code/8) - 2*floor(vtref_nominal_code/16))}
+Vt4 trim4 0 {$vdd*(floor(vtref_nominal_code/16) - 2*floor(vtref_nominal_code/32))}
 Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtref
 Cload vref 0 1p
 .param vdd=$vdd
 .include $running_state
+.csparam r1_units={vtref_r1_units}
+.csparam r2_units={vtref_r2_units}
 $initial
 .control
 op
-let ladder = (v(xdut.t31) - v(xdut.n3)) * 18 / (80 * v(xdut.src2))
+let ladder = (v(xdut.t31) - v(xdut.n3)) * r1_units / (r2_units * v(xdut.src2))
 if v(xdut.src2) < 0.03 | abs(ladder - 1) > 0.2 | v(vref) > v(vdd)
   echo "error: the operating point is not the running reference"
   quit 1
@@ -69,13 +73,31 @@ end
 set final_value = "\$&v(vref)"
 option reltol=1e-4
 $analysis
-let src2_min = vecmin(v(xdut.src2))
+* R1's top may dip below ground while the switches pull g down, through N2's
+* gate capacitance, so it is judged from the release on
+let before = time lt ${release}e-6
+let src2_min = vecmin(v(xdut.src2) + before)
 echo "src2_min_v = \$&src2_min"
 let final = \$final_value
 let outside = abs(v(vref) - final) gt 0.01*final
 let t_start = vecmax(outside*time)*1e6 - $release
 let last = length(time) - 1
 let end_value = v(vref)[last]
+let string_low = 10
+let string_high = -10
+let k = 0
+while k < 32
+  let tap = v(xdut.t{\$&k})[last]
+  if tap < string_low
+    let string_low = tap
+  end
+  if tap > string_high
+    let string_high = tap
+  end
+  let k = k + 1
+end
+echo "string_low_v = \$&string_low"
+echo "string_high_v = \$&string_high"
 echo "case = $process $temp $vdd $mode"
 echo "final_v = \$&final"
 echo "end_v = \$&end_value"
@@ -117,13 +139,18 @@ for name in $(ls -d ${CASES:-*}); do
     start=$(awk '$1=="t_start_us"{print $3}' "$log")
     stop=$(awk '$1=="stop_us"{print $3}' "$log")
     floor=$(awk '$1=="src2_min_v"{print $3}' "$log")
+    low=$(awk '$1=="string_low_v"{print $3}' "$log")
+    high=$(awk '$1=="string_high_v"{print $3}' "$log")
+    supply=$(echo "$name" | cut -d_ -f3)
 
     # A dead start counts only if the hold really kept the output down. R1's top
-    # far below ground is the kit resistor's voltage coefficient turned negative
-    # at tens of volts inside the string, which silicon cannot reach.
-    verdict=$(awk -v h="$held" -v f="$final" -v e="$end" -v t="$start" -v s="$stop" -v m="$floor" -v n="$name" 'BEGIN {
-        if (f == "" || e == "" || t == "" || m == "" || (n ~ /_dead$/ && h == "")) { print "no result"; exit }
-        if (m < -0.1) { print "non-physical"; exit }
+    # far below ground, or a tap outside the supply at the end, is the kit
+    # resistor's voltage coefficient turned negative inside the string, which
+    # silicon cannot reach.
+    verdict=$(awk -v h="$held" -v f="$final" -v e="$end" -v t="$start" -v s="$stop" -v m="$floor" -v n="$name" \
+        -v lo="$low" -v hi="$high" -v v="$supply" 'BEGIN {
+        if (f == "" || e == "" || t == "" || m == "" || lo == "" || hi == "" || (n ~ /_dead$/ && h == "")) { print "no result"; exit }
+        if (m < -0.1 || lo < -0.05 || hi > v + 0.05) { print "non-physical"; exit }
         if (n ~ /_dead$/ && h > 0.5 * f) { print "not held dead"; exit }
         d = (e - f) / f; if (d < 0) d = -d
         if (d > 0.01 || t >= s) print "not settled"; else print "settled" }')

@@ -1,0 +1,341 @@
+* vtref: threshold-voltage reference, hand-written schematic at the first sizes
+* Units of one geometry are repeated instances, never m= on a subcircuit of our own.
+
+* PAIR ARRAY
+* N1 (4 units) and N2 (32 units) of one geometry, placed as a 6 by 6 common
+* centroid inside a ring of 28 dummies
+.subckt vtref_pair g n1d n2d src2 vss
+XN1_1 n1d g vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN1_2 n1d g vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN1_3 n1d g vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN1_4 n1d g vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_1 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_2 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_3 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_4 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_5 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_6 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_7 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_8 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_9 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_10 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_11 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_12 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_13 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_14 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_15 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_16 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_17 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_18 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_19 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_20 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_21 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_22 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_23 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_24 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_25 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_26 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_27 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_28 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_29 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_30 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_31 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN2_32 n2d g src2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD5 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD6 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD7 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD8 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD9 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD10 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD11 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD12 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD13 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD14 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD15 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD16 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD17 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD18 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD19 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD20 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD21 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD22 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD23 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD24 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD25 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD26 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD27 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XD28 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+.ends vtref_pair
+
+* RESISTOR ARRAY
+* R1 (18 units) and R2 (80 units) of one res_xhigh_po geometry, interdigitated in
+* two rows of 49 with a dummy at each end of each row. R2 runs from n3 up to
+* t31: 49 units below tap t0, then one unit between taps.
+.subckt vtref_res src2 n3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss
+XR1_1 src2 r1_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_2 r1_1 r1_2 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_3 r1_2 r1_3 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_4 r1_3 r1_4 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_5 r1_4 r1_5 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_6 r1_5 r1_6 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_7 r1_6 r1_7 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_8 r1_7 r1_8 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_9 r1_8 r1_9 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_10 r1_9 r1_10 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_11 r1_10 r1_11 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_12 r1_11 r1_12 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_13 r1_12 r1_13 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_14 r1_13 r1_14 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_15 r1_14 r1_15 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_16 r1_15 r1_16 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_17 r1_16 r1_17 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR1_18 r1_17 vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_1 n3 r2_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_2 r2_1 r2_2 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_3 r2_2 r2_3 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_4 r2_3 r2_4 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_5 r2_4 r2_5 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_6 r2_5 r2_6 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_7 r2_6 r2_7 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_8 r2_7 r2_8 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_9 r2_8 r2_9 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_10 r2_9 r2_10 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_11 r2_10 r2_11 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_12 r2_11 r2_12 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_13 r2_12 r2_13 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_14 r2_13 r2_14 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_15 r2_14 r2_15 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_16 r2_15 r2_16 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_17 r2_16 r2_17 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_18 r2_17 r2_18 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_19 r2_18 r2_19 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_20 r2_19 r2_20 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_21 r2_20 r2_21 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_22 r2_21 r2_22 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_23 r2_22 r2_23 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_24 r2_23 r2_24 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_25 r2_24 r2_25 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_26 r2_25 r2_26 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_27 r2_26 r2_27 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_28 r2_27 r2_28 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_29 r2_28 r2_29 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_30 r2_29 r2_30 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_31 r2_30 r2_31 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_32 r2_31 r2_32 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_33 r2_32 r2_33 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_34 r2_33 r2_34 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_35 r2_34 r2_35 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_36 r2_35 r2_36 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_37 r2_36 r2_37 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_38 r2_37 r2_38 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_39 r2_38 r2_39 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_40 r2_39 r2_40 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_41 r2_40 r2_41 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_42 r2_41 r2_42 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_43 r2_42 r2_43 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_44 r2_43 r2_44 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_45 r2_44 r2_45 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_46 r2_45 r2_46 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_47 r2_46 r2_47 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_48 r2_47 r2_48 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_49 r2_48 t0 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_50 t0 t1 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_51 t1 t2 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_52 t2 t3 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_53 t3 t4 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_54 t4 t5 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_55 t5 t6 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_56 t6 t7 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_57 t7 t8 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_58 t8 t9 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_59 t9 t10 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_60 t10 t11 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_61 t11 t12 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_62 t12 t13 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_63 t13 t14 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_64 t14 t15 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_65 t15 t16 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_66 t16 t17 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_67 t17 t18 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_68 t18 t19 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_69 t19 t20 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_70 t20 t21 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_71 t21 t22 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_72 t22 t23 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_73 t23 t24 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_74 t24 t25 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_75 t25 t26 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_76 t26 t27 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_77 t27 t28 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_78 t28 t29 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_79 t29 t30 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XR2_80 t30 t31 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XRD1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XRD2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XRD3 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+XRD4 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12
+.ends vtref_res
+
+* TRANSMISSION GATE
+* Low-threshold devices, because the taps sit near mid-supply and regular ones
+* are both below threshold there at -40 C and 1.2 V.
+.subckt vtref_tg a b on onb vdd vss
+XN a on b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+XP a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+.ends vtref_tg
+
+* TWO-TO-ONE MUX
+.subckt vtref_mux2 in0 in1 out sel selb vdd vss
+Xpass0 in0 out selb sel vdd vss vtref_tg
+Xpass1 in1 out sel selb vdd vss vtref_tg
+.ends vtref_mux2
+
+* TRIM INVERTER
+.subckt vtref_inv in out vdd vss
+XP out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+.ends vtref_inv
+
+* REFERENCE
+.subckt vtref vdd vss vref trim0 trim1 trim2 trim3 trim4
+
+* first mirror stage, four units a branch
+XP1_1 s1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP1_2 s1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP1_3 s1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP1_4 s1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP2_1 s2 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP2_2 s2 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP2_3 s2 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP2_4 s2 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP3_1 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP3_2 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP3_3 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP3_4 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+
+* Second stage. The cascode gates sit on node a with the mirror gates, so the
+* first stage runs at VSG(P2) - VSG(P5), 0.16 to 0.25 V, without a bias branch
+* of its own. A vcp branch fed from g formed a second loop with these cascodes.
+XP4_1 g a s1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP4_2 g a s1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP4_3 g a s1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP4_4 g a s1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP5_1 a a s2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP5_2 a a s2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP5_3 a a s2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP5_4 a a s2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP6_1 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP6_2 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP6_3 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XP6_4 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+
+* Drain-equalising cascodes, N4a makes N1 a diode from g. N4a has an eighth of
+* N4's W/L, so its gate-source voltage is about Vt ln 8 higher and n1d sits that
+* much below n2d, which gives N1 the drain-source voltage of N2. With four units
+* like N4, N4a itself left saturation at 125 C, because node g is only VGS(N1)
+* above ground.
+XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
+XN4_1 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XN4_2 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XN4_3 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XN4_4 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+
+* pair, resistors and the reference device
+Xpair g n1d n2d src2 vss vtref_pair
+Xres src2 n3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss vtref_res
+XN3_1 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN3_2 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN3_3 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+XN3_4 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+
+* Cascode bias. One unit of each PMOS stage feeds a quarter-width N4 diode on a
+* string of about 12 R1, so N2's drain sits near 3 V(R1) and follows it over
+* temperature and corner. A copy of N2 in the replica cannot hold that window.
+XP7 s7 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+XP8 vcn a s7 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2
+XN5 vcn vcn rn0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+XRN_1 rn0 rn1 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_2 rn1 rn2 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_3 rn2 rn3 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_4 rn3 rn4 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_5 rn4 rn5 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_6 rn5 rn6 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_7 rn6 rn7 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_8 rn7 rn8 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_9 rn8 rn9 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_10 rn9 rn10 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_11 rn10 rn11 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_12 rn11 rn12 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_13 rn12 rn13 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_14 rn13 rn14 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_15 rn14 rn15 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_16 rn15 rn16 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_17 rn16 rn17 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_18 rn17 rn18 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_19 rn18 rn19 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_20 rn19 rn20 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_21 rn20 rn21 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRN_22 rn21 vss vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+
+* Start-up. With the core dead vcn rests near 0 V, su rises and N9 pulls node a,
+* which is also the cascode gate, so every PMOS conducts and vcn follows through
+* P7 and P8. The pull-up is a stack of three long regular-threshold devices, so
+* it passes only a few tens of nA once vcn holds su low. A single device of
+* l 20 has no valid model at ss.
+XP10_1 su vcn pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+XP10_2 pu1 vcn pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+XP10_3 pu2 vcn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
+XN8 su vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XN9 a su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+
+* trim inverters, tb is the complement and ts the buffered bit
+XI0b trim0 tb0 vdd vss vtref_inv
+XI0s tb0 ts0 vdd vss vtref_inv
+XI1b trim1 tb1 vdd vss vtref_inv
+XI1s tb1 ts1 vdd vss vtref_inv
+XI2b trim2 tb2 vdd vss vtref_inv
+XI2s tb2 ts2 vdd vss vtref_inv
+XI3b trim3 tb3 vdd vss vtref_inv
+XI3s tb3 ts3 vdd vss vtref_inv
+XI4b trim4 tb4 vdd vss vtref_inv
+XI4s tb4 ts4 vdd vss vtref_inv
+
+* tap mux, a binary tree selected from trim0 (LSB) up to trim4
+XM0_0 t0 t1 m0_0 ts0 tb0 vdd vss vtref_mux2
+XM0_1 t2 t3 m0_1 ts0 tb0 vdd vss vtref_mux2
+XM0_2 t4 t5 m0_2 ts0 tb0 vdd vss vtref_mux2
+XM0_3 t6 t7 m0_3 ts0 tb0 vdd vss vtref_mux2
+XM0_4 t8 t9 m0_4 ts0 tb0 vdd vss vtref_mux2
+XM0_5 t10 t11 m0_5 ts0 tb0 vdd vss vtref_mux2
+XM0_6 t12 t13 m0_6 ts0 tb0 vdd vss vtref_mux2
+XM0_7 t14 t15 m0_7 ts0 tb0 vdd vss vtref_mux2
+XM0_8 t16 t17 m0_8 ts0 tb0 vdd vss vtref_mux2
+XM0_9 t18 t19 m0_9 ts0 tb0 vdd vss vtref_mux2
+XM0_10 t20 t21 m0_10 ts0 tb0 vdd vss vtref_mux2
+XM0_11 t22 t23 m0_11 ts0 tb0 vdd vss vtref_mux2
+XM0_12 t24 t25 m0_12 ts0 tb0 vdd vss vtref_mux2
+XM0_13 t26 t27 m0_13 ts0 tb0 vdd vss vtref_mux2
+XM0_14 t28 t29 m0_14 ts0 tb0 vdd vss vtref_mux2
+XM0_15 t30 t31 m0_15 ts0 tb0 vdd vss vtref_mux2
+XM1_0 m0_0 m0_1 m1_0 ts1 tb1 vdd vss vtref_mux2
+XM1_1 m0_2 m0_3 m1_1 ts1 tb1 vdd vss vtref_mux2
+XM1_2 m0_4 m0_5 m1_2 ts1 tb1 vdd vss vtref_mux2
+XM1_3 m0_6 m0_7 m1_3 ts1 tb1 vdd vss vtref_mux2
+XM1_4 m0_8 m0_9 m1_4 ts1 tb1 vdd vss vtref_mux2
+XM1_5 m0_10 m0_11 m1_5 ts1 tb1 vdd vss vtref_mux2
+XM1_6 m0_12 m0_13 m1_6 ts1 tb1 vdd vss vtref_mux2
+XM1_7 m0_14 m0_15 m1_7 ts1 tb1 vdd vss vtref_mux2
+XM2_0 m1_0 m1_1 m2_0 ts2 tb2 vdd vss vtref_mux2
+XM2_1 m1_2 m1_3 m2_1 ts2 tb2 vdd vss vtref_mux2
+XM2_2 m1_4 m1_5 m2_2 ts2 tb2 vdd vss vtref_mux2
+XM2_3 m1_6 m1_7 m2_3 ts2 tb2 vdd vss vtref_mux2
+XM3_0 m2_0 m2_1 m3_0 ts3 tb3 vdd vss vtref_mux2
+XM3_1 m2_2 m2_3 m3_1 ts3 tb3 vdd vss vtref_mux2
+XM4_0 m3_0 m3_1 vref ts4 tb4 vdd vss vtref_mux2
+.ends vtref
