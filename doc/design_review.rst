@@ -40,7 +40,8 @@ command that made it.
        tap 0 and 31 tap units, so one code is 1/12 of R1 (2.2 % of the ratio)
        and the range runs from ratio 2.08 to 4.67. At the chosen size equation
        13 gives 2.31 against 3.75 from the core deck at tt (-38 %), and
-       ``gurvtr size`` stops when the two part by more than 50 %. The trim step
+       ``gurvtr size`` stops when the two part by more than 45 %, so that a
+       factor of 2 either way fails. The trim step
        will predict the code from the core deck, not from a whole-block sweep
        (row 20).
      - ``tests/test_size.py`` (hand check one step either side of its limit);

@@ -901,7 +901,7 @@ def sizes_document(summary: dict, rank_text: str, record: Path, folder: Path, eq
 
 # HAND CHECK
 
-EQUATION_13_LIMIT = 0.5  # relative; the paper's weak-inversion form lies 8 to 50 % off on these sizes
+EQUATION_13_LIMIT = 0.45  # relative, so a factor of 2 either way fails; the paper's form lies 8 to 50 % off on such sizes
 
 
 def equation_13(summary: dict, offsets: dict, ctx: Context) -> dict:

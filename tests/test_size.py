@@ -350,9 +350,10 @@ def test_best_box_at_the_range_end_is_a_reason_not_a_crash():
 # HAND CHECK
 
 def test_equation_13_limit_one_step_either_side():
-    for error in (0.5, -0.5):
+    for error in (0.45, -0.45):
         size.check_equation_13(error)
-    for error in (0.5001, -0.5001, float("nan")):
+    # a factor of 2 either way, and one step past the limit
+    for error in (1.0, -0.5, 0.4501, -0.4501, float("nan")):
         with pytest.raises(SizeError, match="equation 13"):
             size.check_equation_13(error)
 

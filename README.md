@@ -39,7 +39,7 @@ On a fresh machine, two commands are needed:
 
 `make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs: `gurvtr extract` writes `build/gurvtr/devices.csv`, `gurvtr size` writes `build/gurvtr/sizes.json`, `gurvtr netlist` types out `build/netlist/vtref.spice` and `build/gurvtr/sizes.tcl`, and Magic builds the cell layouts into `build/gds/`. `gurvtr extract` exits with status 3 when it wrote the table but some of its own checks failed, and `make` goes on past that status alone, because the failing checks are the misses listed in `signoff/pending` and `tests/test_extract_run.py` holds every check to its listed state. `tests/cases/sizes_first_schematic.json` holds the sizes of the first, hand-written schematic.
 
-`gurvtr size` reads `devices.csv`, the limits file and the search record `netlist/sizing/search.csv`, evaluates the ten best recorded candidates again at every corner with the core deck, and writes the sizes of the best with the source of each, and the predicted box, sigma, margins and current. It stops with an error when a figure has moved from the record, when `devices.csv` is missing or garbled or its corners differ from the limits file, or when equation 13 of the paper parts from the core deck by more than 50 %. `gurvtr size --wide` runs the whole search first and rewrites the record; its last run took 994 s on 2 workers for the second and third stages, with the first stage's runs reused from an earlier run, which took about 40 minutes while other runs shared the machine. The method and the figures are in `doc/sizing.md`.
+`gurvtr size` reads `devices.csv`, the limits file and the search record `netlist/sizing/search.csv`, evaluates the ten best recorded candidates again at every corner with the core deck, and writes the sizes of the best with the source of each, and the predicted box, sigma, margins and current. It stops with an error when a figure has moved from the record, when `devices.csv` is missing or garbled or its corners differ from the limits file, or when equation 13 of the paper parts from the core deck by more than 45 %. `gurvtr size --wide` runs the whole search first and rewrites the record; its last run took 994 s on 2 workers for the second and third stages, with the first stage's runs reused from an earlier run, which took about 40 minutes while other runs shared the machine. The method and the figures are in `doc/sizing.md`.
 
 `gurvtr netlist [--sizes PATH]` types out the whole schematic from a sizes file (default `build/gurvtr/sizes.json`) and runs the checks above on it. The first line of the netlist names the command and the sizes file. A top-level `.param` line sets `vtref_r1_units` and `vtref_r2_units`, R1's units and R2's units up to t31, which the dc bench and the studies take through `.csparam` for their test of the running state. Beside the netlist it writes `build/gurvtr/sizes.tcl`, the same sizes for the layout generators. A missing size, a value that is not a number, a unit count that is not a whole number, a device length outside the kit's model bins (0.15 to 20 um, from 0.35 um for pfet_01v8_lvt), a width under 0.42 um, or a size that the layout generators do not take (listed in the note on the central cells, section Sizes) is refused with a message naming the size, and nothing is written.
 

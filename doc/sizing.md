@@ -94,7 +94,7 @@ The worst box with drift, 1.34 %, is under the 1.5 % row but above the 1.0 % tar
 
 ### Hand checks
 
-- Equation 13 of the paper, (VT0 - VGS3) / (n Vt ln K) with VT0 0.631 V and n 1.61 from `devices.csv` and VGS3 from the core deck at tt, gives a ratio of 2.31 against 3.75 from the core deck (-38 %). `gurvtr size` stops when the two part by more than 50 %. The gap is of the size the plan's review found (8 to 50 %), because N3's current rises with temperature and N1 and N3 are not in deep weak inversion.
+- Equation 13 of the paper, (VT0 - VGS3) / (n Vt ln K) with VT0 0.631 V and n 1.61 from `devices.csv` and VGS3 from the core deck at tt, gives a ratio of 2.31 against 3.75 from the core deck (-38 %). `gurvtr size` stops when the two part by more than 45 %, so a factor of 2 either way fails. The gap is of the size the plan's review found (8 to 50 %), because N3's current rises with temperature and N1 and N3 are not in deep weak inversion.
 - The predicted sigma/mean was compared with a Monte Carlo of the whole block at one point (tt_mm, 27 C, 1.4 V, code 20, 40 copies in five runs of eight). The prediction is 7 % low (1.32 against 1.42 %). Most of the gap is the Pelgrom coefficient: the extraction finds 7.09 mV um for the nfet pair, 8 % below the kit's per-device value times sqrt(2), and with the kit's values the prediction for the earlier L 0.5 um candidate rose from 1.46 to 1.58 %, against 1.61 % from the same Monte Carlo. The 40-sample sigma itself is uncertain by about 11 %.
 - The core deck against the whole block is the model check below.
 

@@ -1,11 +1,15 @@
 # vtref central cells
 
-The pair (`vtref_pair`) and the resistor array (`vtref_res`) are drawn by the Magic Tcl generators in `mag/` from the same sizes that type out the schematic. `gurvtr netlist` writes them to `build/gurvtr/sizes.tcl` beside the netlist, and `make layout` builds both cells from that file into `build/gds/`. At the first-schematic sizes (`tests/cases/sizes_first_schematic.json`) both cells are clean in one run of `signoff run signoff/vtref.toml --only drc,lvs,pex`, after `gurvtr netlist` and `make layout` on a copy of that file in `build/gurvtr/sizes.json`.
+The pair (`vtref_pair`) and the resistor array (`vtref_res`) are drawn by the Magic Tcl generators in `mag/` from the same sizes that type out the schematic. `gurvtr netlist` writes them to `build/gurvtr/sizes.tcl` beside the netlist, and `make layout` builds both cells from that file into `build/gds/`. At the sizes of `gurvtr size` (`netlist/sizing/sizes.json`) both cells are clean in one run of `signoff run signoff/vtref.toml --only drc,lvs,pex` after `make`; the first-schematic sizes (`tests/cases/sizes_first_schematic.json`) were signed off the same way before.
 
-| cell | drawn as | area (um2) | wiring (fF) | drc | lvs | pex |
-|---|---|---|---|---|---|---|
-| vtref_pair | 8 by 8 units at 5.0 by 3.5 um pitch, N1 at the inner (1,1), (1,4), (4,1), (4,4), p-tap ring | 1599.5 | 317.6 | pass | 64 devices, 5 ports | pass |
-| vtref_res | 2 rows of 51 units at 1.5 um pitch, each column two units of one chain in series, a dummy column at each end, p-tap ring, ports on metal3 at the top edge | 2799.8 | 301.9 | pass | 102 devices, 35 ports | pass |
+| cell | sizes | drawn as | area (um2) | wiring (fF) | drc | lvs | pex |
+|---|---|---|---|---|---|---|---|
+| vtref_pair | sized | 8 by 8 units of W 2 um, L 1 um, N1 at four places mirrored about the centre, p-tap ring | 868.7 | 201.5 | pass | 64 devices, 5 ports | pass |
+| vtref_res | sized | 2 rows of 36 units at 1.5 um pitch, each column two units of one chain in series, R1 12 units, R2 25 units below t0, a dummy column at each end, p-tap ring, ports on metal3 at the top edge | 2066.6 | 250.3 | pass | 72 devices, 35 ports | pass |
+| vtref_pair | first | 8 by 8 units of W 2 um, L 4 um, N1 at the inner (1,1), (1,4), (4,1), (4,4), p-tap ring | 1599.5 | 317.6 | pass | 64 devices, 5 ports | pass |
+| vtref_res | first | 2 rows of 51 units at 1.5 um pitch, R1 18 units, R2 49 units below t0 | 2799.8 | 301.9 | pass | 102 devices, 35 ports | pass |
+
+At the sized array, `mag/res_centroids.py` puts the section up to the nominal code 20 at 0.403 um from R1's centroid, and `mag/pair_centroids.py` puts N1's and N2's gate centroids 0.000 um apart (`make -C mag centroids`).
 
 The area is signoff's `CELL.area_um2`, the bounding box of every layer.
 
