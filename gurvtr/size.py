@@ -3,6 +3,7 @@ import itertools
 import json
 import math
 import os
+import re
 import resource
 import signal
 import subprocess
@@ -389,7 +390,6 @@ def resistor_mismatch(kit) -> tuple[float, str]:
     path = kit.folder / "libs.tech/combined/continuous/models_global.spice"
     if not path.is_file():
         raise SizeError(f"{path} is missing.")
-    import re
     match = re.search(r"sw_mm_sky130_fd_pr__res_xhigh_po\s*=\s*([0-9.eE+-]+)", path.read_text(errors="replace"))
     if not match:
         raise SizeError(f"{path} gives no sw_mm_sky130_fd_pr__res_xhigh_po.")
@@ -742,7 +742,8 @@ def record_row(stage: str, summary: dict) -> dict:
     row = {"stage": stage, **{name: getattr(summary["candidate"], name) for name in KNOBS}}
     for name in RECORD_FIGURES:
         if name == "base_units":
-            value = summary.get("trim", {}) and summary["trim"]["base_units"] if summary.get("trim") else ""
+            trim = summary.get("trim")
+            value = trim["base_units"] if trim else ""
         else:
             value = summary.get(name, "")
         row[name] = f"{value:.6g}" if isinstance(value, float) else value

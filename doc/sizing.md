@@ -88,6 +88,8 @@ The figures below are from `gurvtr size` on the committed record (the run that w
 | sigma/mean at tt, untrimmed | 1.32 % predicted | 1.42 % (`benches/study/mc_op.sh`, 40 copies, seeds 20261225 to 20261229) |
 | estimated area | 13589 um2 | not laid out |
 
+Every saturation margin of the sized schematic at the 30 points of `gurvtr headroom`, with the mirror ratios and the supply current, is tabulated in the schematic note (section Operating point); the least is N4a at 11.0 mV.
+
 The trim range places tap 0 at 25 units. The optima run from 35 to 45 units over both columns, three sigma of mismatch is 1.62 codes a sigma, so 5 codes, and two codes are spare on each side, which spans taps 3 to 27. The code step is 1/12 of R1, 2.2 % of the ratio.
 
 The worst box with drift, 1.34 %, is under the 1.5 % row but above the 1.0 % target, so the silicon column still needs the curvature correction of the plan. The worst box as simulated, 1.14 %, is above the 1.0 % stretch row.
