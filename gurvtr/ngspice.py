@@ -80,6 +80,15 @@ def run_in_folder(deck: str, names, *, label: str = "deck", build: Path = Path("
     runs = Path(build) / "ngspice"
     runs.mkdir(parents=True, exist_ok=True)
     folder = Path(tempfile.mkdtemp(prefix=f"{label}-", dir=runs))
+    returncode, output = execute(deck, folder, cpu_seconds)
+    try:
+        return parse(output, names, returncode), folder
+    except NgspiceError as error:
+        raise NgspiceError(f"{error} See {folder / 'ngspice.log'}.") from None
+
+
+def execute(deck: str, folder: Path, cpu_seconds: int) -> tuple[int, str]:
+    # Writes the deck into its own folder, runs ngspice on one thread and keeps the log
     (folder / "deck.spice").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
@@ -111,7 +120,4 @@ def run_in_folder(deck: str, names, *, label: str = "deck", build: Path = Path("
 
     if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
         raise NgspiceTimeout(f"ngspice in {folder} used up its {cpu_seconds} s of CPU time.")
-    try:
-        return parse(result.stdout + "\n" + result.stderr, names, result.returncode), folder
-    except NgspiceError as error:
-        raise NgspiceError(f"{error} See {folder / 'ngspice.log'}.") from None
+    return result.returncode, result.stdout + "\n" + result.stderr

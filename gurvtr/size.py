@@ -2,27 +2,21 @@ import csv
 import itertools
 import json
 import math
-import os
 import re
-import resource
-import signal
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, fields, replace
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
-from gurvtr import corners, fits, ngspice, schematic
+from gurvtr import corners, extract, fits, ngspice, schematic
 from gurvtr.kit import find_kit
 
 BUILD = Path("build")
 DEVICES = BUILD / "gurvtr" / "devices.csv"
 SIZES = BUILD / "gurvtr" / "sizes.json"
 RECORD = Path("netlist/sizing/search.csv")
-TEMPLATES = Path(__file__).parent / "templates"
 
 # CONSTRAINTS
 MARGIN_LIMIT_MV = 10.0          # over 4 kT/q, N1, N2, N4, N4a and N5
@@ -151,12 +145,7 @@ def resistor(table: dict, corner: str) -> Resistor:
 # CORE DECK
 
 OFFSETS = ("none", "n2", "n3", "p1", "p3")
-QUANTITIES = ("vgs3", "vr1", "i32", "i12", "idd", "i2", "n1d", "n2d", "a", "g", "vcn", "rn0", "top", "s3")
-
-
-def environment() -> jinja2.Environment:
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                              trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+QUANTITIES = ("vgs3", "vr1", "i32", "i12", "idd", "i2", "n1d", "n2d", "a", "g", "vcn", "rn0", "top")
 
 
 def parameter_lines(candidate: Candidate) -> list[str]:
@@ -164,7 +153,7 @@ def parameter_lines(candidate: Candidate) -> list[str]:
 
 
 def core_deck(header: str, corner, candidates, resistor_data: Resistor, mismatch: bool) -> str:
-    return environment().get_template("core.spice.j2").render(
+    return extract.environment().get_template("core.spice.j2").render(
         header=header, corner=corner, candidates=candidates, params=parameter_lines, resistor=resistor_data,
         supplies=SUPPLIES, sweeps=SWEEPS, mismatch=mismatch, offsets=OFFSETS)
 
@@ -227,26 +216,9 @@ def run_deck(deck: str, folder: Path, cpu_seconds: int, resume: bool = False) ->
         for old in folder.iterdir():
             old.unlink()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.spice").write_text(deck)
-    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
-
-    def limit_cpu():
-        resource.setrlimit(resource.RLIMIT_CPU, (cpu_seconds, cpu_seconds + 1))
-
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace",
-                                preexec_fn=limit_cpu, timeout=10 * cpu_seconds + 60)
-    except FileNotFoundError as error:
-        raise SizeError("ngspice is not on PATH.") from error
-    except subprocess.TimeoutExpired:
-        raise SizeError(f"ngspice in {folder} passed its wall-clock guard.") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        raise SizeError(f"ngspice in {folder} used up its {cpu_seconds} s of CPU time.")
-    if result.returncode != 0:
-        raise SizeError(f"ngspice in {folder} exited with status {result.returncode}; see {folder / 'ngspice.log'}.")
+    returncode, output = ngspice.execute(deck, folder, cpu_seconds)
+    if returncode != 0:
+        raise SizeError(f"ngspice in {folder} exited with status {returncode}; see {folder / 'ngspice.log'}.")
     for number, line in enumerate(output.splitlines(), start=1):
         if any(text in line.lower() for text in FATAL):
             raise SizeError(f"ngspice in {folder}, output line {number}: {line.strip()}")

@@ -86,7 +86,7 @@ let idd = -i(vdd)
 let i2 = i(vr1)
 let i32 = i(vr2) / i(vr1)
 let i12 = i(vi1) / i(vi2)
-wrdata c{{ index }}_s{{ column }}_v{{ supply }}_{{ direction }}.txt v(n3) v(src2) i32 i12 idd i2 v(n1d) v(n2d) v(a) v(g) v(vcn) v(rn0) v(top) v(s3)
+wrdata c{{ index }}_s{{ column }}_v{{ supply }}_{{ direction }}.txt v(n3) v(src2) i32 i12 idd i2 v(n1d) v(n2d) v(a) v(g) v(vcn) v(rn0) v(top)
 {% endfor %}
 {% endfor %}
 {% endfor %}

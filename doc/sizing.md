@@ -140,7 +140,7 @@ The ranking follows the box with drift, so rank 1 is not the least simulated box
 
 ## Time
 
-`gurvtr size` evaluates the ten best again in 12 to 14 s on 2 workers, 50 candidate-corner evaluations in both columns. The same candidates swept as whole blocks would take about 1800 s on 2 workers at 18 s a section and column, from the model check's runs (five sections in 41 to 45 s on 2 workers). The last `gurvtr size --wide` took 994 s for its second and third stages (545 candidates) with the first stage's 1152 candidates read from the runs of an earlier search, whose first stage took about 40 minutes while other runs shared the machine. Swept as whole blocks at 18 s a section and column, the 1697 candidates would take about 42 hours on 2 workers.
+`gurvtr size` evaluates the ten best again in 12 to 14 s on 2 workers, 50 candidate-corner evaluations in both columns. The same candidates swept as whole blocks would take about 900 s on 2 workers at 18 s a section and column, from the model check's runs (five sections in 41 to 45 s on 2 workers). The last `gurvtr size --wide` took 994 s for its second and third stages (545 candidates) with the first stage's 1152 candidates read from the runs of an earlier search, whose first stage took about 40 minutes while other runs shared the machine. Swept as whole blocks at 18 s a section and column, the 1697 candidates would take about 42 hours on 2 workers.
 
 ## Open points
 
