@@ -2,9 +2,9 @@ VENV := .venv
 INSTALLED := $(VENV)/installed.stamp
 SIZES := build/gurvtr/sizes.json
 
-.PHONY: all extract size netlist layout test clean
+.PHONY: all extract size trim netlist layout test clean
 
-all: layout
+all: layout trim
 
 # PYTHON ENVIRONMENT
 $(VENV)/bin/python:
@@ -28,6 +28,9 @@ extract: $(INSTALLED)
 
 size: extract
 	$(VENV)/bin/gurvtr size
+
+trim: size
+	$(VENV)/bin/gurvtr trim
 
 netlist: size
 	$(VENV)/bin/gurvtr netlist --sizes $(SIZES)

@@ -276,13 +276,15 @@ command that made it.
        construction, because the mux carries no current and that sweep holds
        every tap.
      - ratio_agreement cannot fail.
-     - Not built yet. The trim step will predict from the core deck with the
-       real mirror and no mux, start-up or replica, fed by the extracted devices,
-       and a planted patch that moves the predicted ratio by three steps must
-       fail the ratio row.
-     - ``trim:table``, ``proof:swept_optimum``,
-       ``vtref:spec:ratio_agreement*``; the ratio fault comes with the trim
-       table (``vtref:faults:*``).
+     - ``gurvtr trim`` predicts the ratio from the core deck of ``gurvtr size``
+       (real mirror, cascodes, N3, no mux, start-up or replica, fed by the
+       extracted devices), and the box bench finds the best code by sweeping
+       the whole block. On the sized schematic they part by 0.23 to 0.54 steps
+       at the five corners (``doc/proof.md``). A patch that moves the predicted
+       ratio up by three steps fails the ratio row with 2.63 to 3.54 steps.
+     - The ratio_agreement row in ``signoff run`` at five corners; the fault
+       ``ratio_three_steps`` (``tests/faults/ratio_three_steps.patch``);
+       ``tests/test_trim.py`` and ``tests/test_box.py``.
    * - 21
      - With the kit's stated drift applied to every xhigh_po unit, the first
        schematic's best codes fall to 4 or 5 (ratio 2.94 to 3.00) and the box
@@ -296,9 +298,14 @@ command that made it.
        within taps 0 to 31. The sized block's optima are codes 18 to 20 as
        simulated and 10 to 11 with drift, from tap 0 at 25 units of R1's 12,
        and its worst box is 1.136 % as simulated and 1.337 % with drift (core
-       deck, ``doc/sizing.md``). The 1.0 % target with drift is not reached.
+       deck, ``doc/sizing.md``). The trim table gives codes 10 and 11 with drift
+       at the five corners, and the whole block with the drift applied (study
+       deck) is best at the same codes, with a box of 1.25 to 1.34 %
+       (``doc/proof.md``). The 1.0 % target with drift is not reached.
      - ``tests/test_size.py`` (trim range one code either side, choice in both
-       orders); ``trim:table`` (silicon column), ``vtref:spec:box_variation*``.
+       orders); the silicon column of ``gurvtr trim``;
+       ``benches/study/drift_box.py`` (run outside CI);
+       ``vtref:spec:box_variation*``.
    * - 22
      - One whole-block sweep on the box grid takes about 36 s at ss, so a search
        rerun in CI does not fit the 3-minute tool budget.

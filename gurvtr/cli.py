@@ -2,10 +2,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from gurvtr import corners, extract, fits, headroom, ngspice, netlist, schematic, size
+from gurvtr import corners, extract, fits, headroom, ngspice, netlist, schematic, size, trim
 from gurvtr.kit import KitError
 
-LATER_STEPS = ("trim", "datasheet")
+LATER_STEPS = ("datasheet",)
 
 
 def check_netlist(arguments) -> int:
@@ -77,6 +77,14 @@ def size_reference(arguments) -> int:
         return 1
 
 
+def trim_reference(arguments) -> int:
+    try:
+        return trim.run(sizes_path=arguments.sizes, note_path=arguments.note, workers=arguments.jobs)
+    except (KitError, corners.CornerError, size.SizeError, trim.TrimError, ngspice.NgspiceError) as error:
+        print(f"gurvtr trim: {error}", file=sys.stderr)
+        return 1
+
+
 def not_written(arguments) -> int:
     print(f"gurvtr {arguments.command}: not written yet", file=sys.stderr)
     return 2
@@ -111,6 +119,12 @@ def main(argv=None) -> int:
     sizer.add_argument("--wide", action="store_true", help=f"run the whole search first and rewrite {size.RECORD} (most of an hour on 2 workers)")
     sizer.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time (default: 2)")
     sizer.set_defaults(action=size_reference)
+
+    trimmer = commands.add_parser("trim", help=f"predict the trim code of every corner from the core deck into {trim.TABLE}")
+    trimmer.add_argument("--sizes", type=Path, default=size.SIZES, metavar="PATH", help=f"sizes file (default: {size.SIZES})")
+    trimmer.add_argument("--note", type=Path, default=trim.NOTE, metavar="PATH", help=f"where the note goes (default: {trim.NOTE})")
+    trimmer.add_argument("--jobs", type=int, default=2, metavar="N", help="ngspice runs at a time (default: 2)")
+    trimmer.set_defaults(action=trim_reference)
 
     for step in LATER_STEPS:
         commands.add_parser(step, help="not written yet").set_defaults(action=not_written)

@@ -152,10 +152,10 @@ def parameter_lines(candidate: Candidate) -> list[str]:
     return [f"{name}={value:g}" for name, value in candidate.deck_parameters().items()]
 
 
-def core_deck(header: str, corner, candidates, resistor_data: Resistor, mismatch: bool) -> str:
+def core_deck(header: str, corner, candidates, resistor_data: Resistor, mismatch: bool, sweeps: dict = SWEEPS) -> str:
     return extract.environment().get_template("core.spice.j2").render(
         header=header, corner=corner, candidates=candidates, params=parameter_lines, resistor=resistor_data,
-        supplies=SUPPLIES, sweeps=SWEEPS, mismatch=mismatch, offsets=OFFSETS)
+        supplies=SUPPLIES, sweeps=sweeps, mismatch=mismatch, offsets=OFFSETS)
 
 
 def read_sweep(path: Path) -> np.ndarray | None:
@@ -175,8 +175,8 @@ def read_sweep(path: Path) -> np.ndarray | None:
     return data
 
 
-def sweep_points(direction: str) -> int:
-    start, stop, step = (float(word) for word in SWEEPS[direction].split())
+def sweep_points(direction: str, sweeps: dict = SWEEPS) -> int:
+    start, stop, step = (float(word) for word in sweeps[direction].split())
     return int(round((stop - start) / step)) + 1
 
 
@@ -187,12 +187,12 @@ class Sweep:
     values: dict             # quantity: array over the points
 
 
-def collect(folder: Path, index: int, column: int) -> Sweep | None:
+def collect(folder: Path, index: int, column: int, sweeps: dict = SWEEPS) -> Sweep | None:
     temps, supplies, parts = [], [], []
     for supply in SUPPLIES:
-        for direction in SWEEPS:
+        for direction in sweeps:
             data = read_sweep(folder / f"c{index}_s{column}_v{supply}_{direction}.txt")
-            if data is None or len(data) != sweep_points(direction):
+            if data is None or len(data) != sweep_points(direction, sweeps):
                 return None  # the sweep stopped short
             rows = data if direction == "up" else data[1:]  # 27 C once
             temps.append(rows[:, 0])
@@ -236,20 +236,20 @@ def read_echoes(output: str, names) -> dict:
 
 
 def run_corner(header: str, corner, candidates, resistor_data: Resistor, mismatch: bool, folder: Path,
-               cpu_seconds: int = 1800, resume: bool = False):
-    deck = core_deck(header, corner, candidates, resistor_data, mismatch)
+               cpu_seconds: int = 1800, resume: bool = False, sweeps: dict = SWEEPS):
+    deck = core_deck(header, corner, candidates, resistor_data, mismatch, sweeps)
     output = run_deck(deck, folder, cpu_seconds, resume)
     names = {f"c{index}_{source}_{part}" for index in range(len(candidates)) for source in OFFSETS for part in ("vgs3", "ptat")}
     echoes = read_echoes(output, names | {f"c{index}_done" for index in range(len(candidates))})
     results = []
     for index in range(len(candidates)):
-        sweeps = [collect(folder, index, column) for column in (0, 1)]
+        columns = [collect(folder, index, column, sweeps) for column in (0, 1)]
         offsets = None
         if mismatch:
             wanted = {source: (f"c{index}_{source}_vgs3", f"c{index}_{source}_ptat") for source in OFFSETS}
             if all(name in echoes for pair in wanted.values() for name in pair):
                 offsets = {source: (echoes[first], echoes[second]) for source, (first, second) in wanted.items()}
-        results.append((sweeps, offsets))
+        results.append((columns, offsets))
     return results
 
 

@@ -7,10 +7,16 @@ from gurvtr.cli import main
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-@pytest.mark.parametrize("step", ["trim", "datasheet"])
-def test_later_steps(step, capsys):
-    assert main([step]) == 2
+def test_later_steps(capsys):
+    assert main(["datasheet"]) == 2
     assert "not written yet" in capsys.readouterr().err
+
+
+def test_trim_without_sizes_fails(tmp_path, monkeypatch, capsys):
+    # in a folder of its own, because a failed trim removes the stale table under build/
+    monkeypatch.chdir(tmp_path)
+    assert main(["trim", "--sizes", str(tmp_path / "sizes.json"), "--note", str(tmp_path / "note.md")]) == 1
+    assert "sizes file not found" in capsys.readouterr().err
 
 
 def test_size_without_devices_fails(tmp_path, monkeypatch, capsys):

@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 from pathlib import Path
@@ -65,3 +66,31 @@ def test_tap_study_refuses_unknown_variant(tmp_path):
     result = tap_study(tmp_path, "tt", VARIANT="novariant")
     assert result.returncode != 0
     assert "unknown VARIANT novariant" in result.stderr
+
+
+# DRIFT STUDY
+
+def drift_study():
+    spec = importlib.util.spec_from_file_location("drift_box", Path("benches/study/drift_box.py"))
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_drift_netlist_replaces_every_unit_and_nothing_else():
+    study = drift_study()
+    text = SCHEMATIC.read_text()
+    units = [line for line in text.splitlines() if "sky130_fd_pr__res_xhigh_po_0p69" in line]
+    assert len(units) == 12 + 56 + 16 + 4  # R1, R2 up to t31, RN and the array's dummies
+    changed = study.drift_netlist(text, {"6.12": 19303.2, "61.2": 193057.0}, -2.47e-3, 2.7e-6)
+    differ = [(old, new) for old, new in zip(text.splitlines(), changed.splitlines()) if old != new]
+    assert len(changed.splitlines()) == len(text.splitlines())
+    assert len(differ) == len(units)
+    assert ("XR1_1 src2 r1_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=6.12",
+            "RR1_1 src2 r1_1 19303.2 tc1=-0.00247 tc2=2.7e-06") in differ
+    assert "sky130_fd_pr__res_xhigh_po_0p69" not in changed
+
+
+def test_drift_netlist_without_units_fails():
+    with pytest.raises(SystemExit, match="no res_xhigh_po_0p69 unit"):
+        drift_study().drift_netlist("* empty\n.end\n", {}, -2.47e-3, 2.7e-6)

@@ -14,12 +14,12 @@ gurvtr sizes a trimmable threshold-voltage reference on sky130A and carries one 
 | folder | contents |
 | --- | --- |
 | `netlist/schematic/` | `vtref.spice`, the schematic with the cells `vtref_pair` and `vtref_res`, typed out by `gurvtr netlist` from the sizes and committed as a hand-over view |
-| `netlist/sizing/` | `sizes.json`, the sizes that `gurvtr size` writes, and `search.csv`, the record of every candidate of the sizing search, both committed |
+| `netlist/sizing/` | `sizes.json`, the sizes that `gurvtr size` writes, `trim_table.csv`, the trim table that `gurvtr trim` writes, and `search.csv`, the record of every candidate of the sizing search, all committed |
 | `mag/` | Magic Tcl generators of the cell layouts, run by `make layout` through `magic_build.sh` into `build/gds/`, and `pair_centroids.py` and `res_centroids.py`, which read the centroids of the pair and the resistor array back from their GDS |
-| `benches/` | sign-off benches (`dc.sp`), the running-state node set that every bench and study reads (`running_state.spice`), and studies run outside CI (`study/`) |
+| `benches/` | sign-off benches (`dc.sp`, and `box.py` with its decks `box.sp` and `box_confirm.sp`), the running-state node set that every bench and study reads (`running_state.spice`), and studies run outside CI (`study/`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`pending`) |
 | `gurvtr/` | the Python package |
-| `tests/` | pytest files, our own inputs in `cases/`, files from elsewhere in `fixtures/` |
+| `tests/` | pytest files, our own inputs in `cases/`, files from elsewhere in `fixtures/`, and the patches of the planted faults in `faults/` |
 | `doc/` | the design review table and the notes on the schematic, the cells and the devices |
 
 The schematic is checked before anything is built from it, and a failed check stops the build:
@@ -37,17 +37,19 @@ On a fresh machine, two commands are needed:
     make
     make test
 
-`make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs: `gurvtr extract` writes `build/gurvtr/devices.csv`, `gurvtr size` writes `build/gurvtr/sizes.json`, `gurvtr netlist` types out `build/netlist/vtref.spice` and `build/gurvtr/sizes.tcl`, and Magic builds the cell layouts into `build/gds/`. `gurvtr extract` exits with status 3 when it wrote the table but some of its own checks failed, and `make` goes on past that status alone, because the failing checks are the misses listed in `signoff/pending` and `tests/test_extract_run.py` holds every check to its listed state. `tests/cases/sizes_first_schematic.json` holds the sizes of the first, hand-written schematic.
+`make` creates `.venv`, installs gurvtr into it and runs the main job on the default inputs: `gurvtr extract` writes `build/gurvtr/devices.csv`, `gurvtr size` writes `build/gurvtr/sizes.json`, `gurvtr trim` writes `build/gurvtr/trim_table.csv` and its note, `gurvtr netlist` types out `build/netlist/vtref.spice` and `build/gurvtr/sizes.tcl`, and Magic builds the cell layouts into `build/gds/`. `gurvtr extract` exits with status 3 when it wrote the table but some of its own checks failed, and `make` goes on past that status alone, because the failing checks are the misses listed in `signoff/pending` and `tests/test_extract_run.py` holds every check to its listed state. `tests/cases/sizes_first_schematic.json` holds the sizes of the first, hand-written schematic.
 
 `gurvtr size` reads `devices.csv`, the limits file and the search record `netlist/sizing/search.csv`, evaluates the ten best recorded candidates again at every corner with the core deck, and writes the sizes of the best with the source of each, and the predicted box, sigma, margins and current. It stops with an error when a figure has moved from the record, when `devices.csv` is missing or garbled or its corners differ from the limits file, or when equation 13 of the paper parts from the core deck by more than 45 %. `gurvtr size --wide` runs the whole search first and rewrites the record; its last run took 994 s on 2 workers for the second and third stages, with the first stage's runs reused from an earlier run, which took about 40 minutes while other runs shared the machine. The method and the figures are in `doc/sizing.md`.
 
 `gurvtr netlist [--sizes PATH]` types out the whole schematic from a sizes file (default `build/gurvtr/sizes.json`) and runs the checks above on it. The first line of the netlist names the command and the sizes file. A top-level `.param` line sets `vtref_r1_units` and `vtref_r2_units`, R1's units and R2's units up to t31, which the dc bench and the studies take through `.csparam` for their test of the running state. Beside the netlist it writes `build/gurvtr/sizes.tcl`, the same sizes for the layout generators. A missing size, a value that is not a number, a unit count that is not a whole number, a device length outside the kit's model bins (0.15 to 20 um, from 0.35 um for pfet_01v8_lvt), a width under 0.42 um, or a size that the layout generators do not take (listed in the note on the central cells, section Sizes) is refused with a message naming the size, and nothing is written.
 
-A layout build fails when Magic writes anything on stderr, which is where it reports an unknown layer, a Tcl error or a missing cell, because its exit status stays 0 after those. `make test` runs the tests. `gurvtr check-netlist PATH` checks any netlist against the rules above. The steps `trim` and `datasheet` are not written yet and exit with status 2.
+`gurvtr trim [--sizes PATH] [--note PATH]` runs the core deck of `gurvtr size` on the chosen sizes at every corner of the limits file, from -40 to 125 C in 1 C steps at 1.2, 1.4 and 1.6 V, as ngspice simulates the kit and with the kit's stated res_xhigh_po drift. For each corner and column it writes the ratio R2/R1 of least box for Vref = VGS3 + r R1 I3, the nearest code, the zero-TC output and the box, each with its source, to `build/gurvtr/trim_table.csv`, and the same as a note to `build/gurvtr/trim_table.md` (or PATH). The committed copies are `netlist/sizing/trim_table.csv` and `doc/trim_table.md`. It stops with an error when the core deck leaves the running state, when the least box lies at the end of the ratio range, or when equation 13 of the paper parts from the tt ratio by more than 45 %. `doc/proof.md` sets the prediction beside the swept optimum of the box bench.
+
+A layout build fails when Magic writes anything on stderr, which is where it reports an unknown layer, a Tcl error or a missing cell, because its exit status stays 0 after those. `make test` runs the tests. `gurvtr check-netlist PATH` checks any netlist against the rules above. The step `datasheet` is not written yet and exits with status 2.
 
 `gurvtr headroom` runs the dc bench on the schematic at every corner of the limits file, at -40, 27 and 125 C and at 1.2 and 1.6 V. It prints the margin over 4 kT/q of N1, N2, N4, N4a, N5 and P8 and the mirror ratios I1/I2 and I3/I2, and exits with status 1 when a margin is below zero or a mirror ratio moves by more than 0.3 % between the supply ends. `--schematic PATH` judges another netlist.
 
-The studies in `benches/study/` run outside CI, each run in its own folder under `build/study/` with one ngspice thread and a limit in CPU seconds: `tap_box.sh` gives the box of every trim code at each kit section, `startup_cases.sh` starts the schematic from dead nodes and from supply ramps, `mc_op.sh` gives the untrimmed mismatch of the nominal code at tt from 40 copies, and `model_check.py` holds the core deck of `gurvtr size` against the whole block.
+The studies in `benches/study/` run outside CI, each run in its own folder under `build/study/` with one ngspice thread and a limit in CPU seconds: `tap_box.sh` gives the box of every trim code at each kit section, `startup_cases.sh` starts the schematic from dead nodes and from supply ramps, `mc_op.sh` gives the untrimmed mismatch of the nominal code at tt from 40 copies, `model_check.py` holds the core deck of `gurvtr size` against the whole block, and `drift_box.py` runs the box bench on the built netlist with the kit's stated resistor drift applied to every unit, against the silicon column of the trim table.
 
 Simulations run ngspice in batch mode with one thread, each in its own folder under `build/ngspice/`. A run is limited in CPU seconds rather than wall time, so a loaded machine does not cause false time-outs. A run that reaches its limit raises an error, as does any ngspice error line or a requested value that is missing or not a number.
 
@@ -71,7 +73,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 Sign-off judges the built netlist `build/netlist/vtref.spice`, and its rebuilt check holds the committed `netlist/schematic/vtref.spice` equal to it, so both must come from the same sizes.
 
-Today the run ends `SIGNOFF OPEN`. The cells `vtref_pair` and `vtref_res` are clean in DRC, LVS and extraction, and the supply current is met on the schematic at all five corners, but the whole block is not laid out and most benches are not written yet. `doc/vtref_schematic.md` gives the figures of the schematic and `doc/design_review.rst` the faults found so far.
+Today the run ends `SIGNOFF OPEN`. The cells `vtref_pair` and `vtref_res` are clean in DRC, LVS and extraction, and the supply current, box and ratio rows are met on the schematic at all five corners, but the whole block is not laid out and the mismatch, supply-rejection and start-up benches are not written yet.
+
+The box bench is a command bench, `python3 benches/box.py`, run by sign-off once a corner. It reads every tap of the block from DC sweeps of temperature (-40 to 125 C in 1 C steps, at 1.2, 1.4 and 1.6 V), takes the code of least box, confirms it through the mux at both temperature and supply ends, and compares its ratio with the predicted ratio of `build/gurvtr/trim_table.csv`. It uses only Python's standard library, and it exits with status 1, printing no figure, when a run is not the running reference, a data file is missing or garbled, or ngspice reports an error. The planted fault `ratio_three_steps` moves the predicted ratio by three steps in a copy of the project, and the ratio row must fail there. `doc/vtref_schematic.md` gives the figures of the schematic and `doc/design_review.rst` the faults found so far.
 
 ## Tools
 

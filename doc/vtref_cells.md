@@ -184,3 +184,4 @@ The tests are in `tests/test_layout.py`. They build `tests/cases/magic_*.tcl`, w
 - The code-21 section is 0.471 um from R1's centroid at the first sizes, because 11 is an odd number of tap columns. Even codes are off by half a column in y (0.115 um at code 0).
 - The mux must take the taps in the order of the port table above, which holds for the first sizes only. Other sizes give another order, which can be read from the labels of that array's GDS.
 - The units beside a tap strip of the pair see a different neighbour than the others, and no simulation has yet weighed that.
+- The top cell must label on drawn metal every net that the box bench reads: t0 to t31, src2 and n3, besides the ports. Without those labels the bench finds no tap in the extracted netlist and its run is void.

@@ -76,6 +76,16 @@ The supply current meets the 3 uA limit at every point, with 1.456 uA at most (f
 
 Every best code lies inside the range, and the box is under the 1.5 % limit at every section but above the 1.0 % stretch row. The curvature of VGS3 and V(R1) gives 0.90 to 1.01 % over temperature alone, the supply adds about 0.13 %, and the step of 2.2 % of the ratio leaves up to half a step of slope error. The first schematic gave 1.42 to 1.58 % at the same sections (best codes 19 to 21 of its own range), above the limit at ff, sf and fs (design review, row 14).
 
+The box bench of sign-off (`benches/box.py`, decks `box.sp` and `box_confirm.sp`) makes the same measurement at the five corners of the limits file, where the resistors sit at their corner levels, and confirms the best code through the mux at both temperature and supply ends. The figures below are from `signoff run signoff/vtref.toml` on the schematic. The predicted codes and the proof that they lie within one step are in `doc/proof.md`.
+
+| corner | best code | box at best code (%) | margin to 1.5 % | vref at 27 C, 1.4 V (V) | vref against its tap through the mux (uV) |
+|---|---|---|---|---|---|
+| tt | 20 | 1.043 | 0.457 | 0.6808 | 0.3 |
+| ss_cold | 20 | 1.002 | 0.498 | 0.7007 | 0.9 |
+| ff_hot | 19 | 1.142 | 0.358 | 0.6568 | 0.1 |
+| sf_cold | 18 | 1.142 | 0.358 | 0.6415 | 1.5 |
+| fs_hot | 20 | 1.029 | 0.471 | 0.7106 | 1.3 |
+
 `VARIANT=cascode_l1 bash benches/study/tap_box.sh` runs the same study with every L 2 um device of the core (P4 to P6, P8, N4 and N5) at L 1 um. On the first schematic it changed the box by -0.05 to +0.04 % and moved the best code at ss and fs by one; it has not been run on the sized schematic.
 
 ## Start-up
