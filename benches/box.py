@@ -1,14 +1,12 @@
 import argparse
 import csv
 import math
-import os
-import re
-import resource
-import signal
-import subprocess
 import sys
-import time
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bench_common
+from bench_common import finite, write_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 SWEEP_DECK = ROOT / "benches" / "box.sp"
@@ -28,18 +26,7 @@ TEMP_TOLERANCE = 1e-6
 MIN_VR1_V = 0.02               # V(R1) of a running core
 LADDER_TOLERANCE = 0.2         # R2 current over R1 current, from 1
 
-NGSPICE_FAILURES = (
-    "error",
-    "fatal",
-    "timestep too small",
-    "could not find a valid modelname",
-    "no such device",
-    "aborted",
-)
-
-
-class BoxError(RuntimeError):
-    pass
+BoxError = bench_common.BenchError
 
 
 def sweep_temperatures(start, stop, step):
@@ -67,16 +54,6 @@ def confirm_file(supply, direction):
 
 
 # TRIM TABLE
-def finite(text, what):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise BoxError(f"{what} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise BoxError(f"{what} is not finite: {text!r}")
-    return value
-
-
 def whole(value, what):
     if value != int(value) or value < 1:
         raise BoxError(f"{what} is {value:g}, not a positive whole number")
@@ -114,21 +91,7 @@ def read_trim_table(path, corner, column="simulated"):
 
 # NETLIST UNITS
 def netlist_units(path):
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    units = {}
-    for line in lines:
-        if not line.strip().lower().startswith(".param"):
-            continue
-        for name in ("vtref_r1_units", "vtref_r2_units"):
-            match = re.search(rf"\b{name}\s*=\s*(\S+)", line, re.IGNORECASE)
-            if match:
-                units[name] = finite(match[1], f"{name} in {path}")
-    return units
+    return bench_common.netlist_parameters(path, ("vtref_r1_units", "vtref_r2_units"))
 
 
 def check_netlist(units, table):
@@ -163,83 +126,14 @@ def ratio_error_steps(ratio, code, table):
     return abs(ratio - (table["r2_base_units"] + code) / table["r1_units"]) * table["r1_units"]
 
 
-# DECKS AND NGSPICE
-def write_deck(template, path, fields):
-    text = Path(template).read_text()
-    for name, value in fields.items():
-        text = text.replace(f"@{name}@", str(value))
-    left = re.findall(r"@[A-Z_0-9]+@", text)
-    if left:
-        raise BoxError(f"{template} has unfilled fields {sorted(set(left))}")
-    Path(path).write_text(text)
-
-
-def limit_cpu():
-    resource.setrlimit(resource.RLIMIT_CPU, (CPU_SECONDS, CPU_SECONDS + 1))
-
-
-def check_output(text, label):
-    for number, line in enumerate(text.splitlines(), start=1):
-        lowered = line.lower()
-        for word in NGSPICE_FAILURES:
-            if word in lowered:
-                raise BoxError(f"{label}: ngspice output line {number} reports '{word}': {line.strip()}")
-
-
+# NGSPICE
 def run_ngspice(folder, deck, label):
-    folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    started = time.monotonic()
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck],
-            cwd=folder,
-            env=dict(os.environ, OMP_NUM_THREADS="1"),
-            stdin=subprocess.DEVNULL,
-            capture_output=True,
-            text=True,
-            errors="replace",
-            preexec_fn=limit_cpu,
-        )
-    except FileNotFoundError:
-        raise BoxError("ngspice is not on PATH") from None
-    elapsed = time.monotonic() - started
-    output = result.stdout + result.stderr
-    log = folder / f"{label}.log"
-    log.write_text(output)
-    print(f"box: {label} run of ngspice took {elapsed:.1f} s", file=sys.stderr)
-
-    if result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        raise BoxError(f"{label}: ngspice used up its {CPU_SECONDS} s of CPU time, see {log}")
-    if result.returncode != 0:
-        raise BoxError(f"{label}: ngspice exited with status {result.returncode}, see {log}")
-    check_output(output, label)
-    return output
+    return bench_common.run_ngspice(folder, deck, label, "box", CPU_SECONDS)
 
 
 # DATA FILES
 def read_wrdata(path, names, temperatures):
-    path = Path(path)
-    if not path.is_file():
-        raise BoxError(f"{path} is missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise BoxError(f"{path} is empty")
-
-    header = lines[0].split()
-    expected = ["temp-sweep"] + [name.lower() for name in names]
-    if [name.lower() for name in header] != expected:
-        raise BoxError(f"{path} has the columns {header}, not {expected}")
-
-    columns = {name: [] for name in ["temperature"] + list(names)}
-    order = list(columns)
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(order):
-            raise BoxError(f"{path} line {number} has {len(fields)} fields, not {len(order)}")
-        for name, field in zip(order, fields):
-            columns[name].append(finite(field, f"{name} on {path} line {number}"))
-
+    columns = bench_common.read_wrdata(path, "temperature", names, "temp-sweep")
     found = columns["temperature"]
     if len(found) != len(temperatures):
         raise BoxError(f"{path} has {len(found)} points, not {len(temperatures)}")
@@ -323,17 +217,7 @@ def check_mux(confirms, code):
 
 # BENCH
 def environment():
-    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BoxError("not set: " + ", ".join(missing))
-    settings = {name: os.environ[name] for name in names}
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            raise BoxError(f"{name} names no file: {settings[name]}")
-    if not Path(settings["SIGNOFF_DIR"]).is_dir():
-        raise BoxError(f"SIGNOFF_DIR is no folder: {settings['SIGNOFF_DIR']}")
-    return settings
+    return bench_common.environment(("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
 
 
 def deck_fields(settings, code, taps):

@@ -11,7 +11,8 @@ Rows 1 to 9 come from the first review of the plan. Rows 10 and 11 come from a
 second review of the plan and the specification. Rows 12 to 15 were found while the
 schematic was drawn and simulated. Rows 16 to 23 are the findings of the review of
 the first schematic, the two cells and the extraction (the plan's design review,
-second round, findings 16 to 23).
+second round, findings 16 to 23). Row 24 was found by the supply-rejection bench on the
+sized schematic.
 
 Figures of the planning deck (rows 1, 2 and 6) come from the plan's prototype decks
 and its design review. Those decks hold ideal sources and are not in this
@@ -332,3 +333,18 @@ command that made it.
        listed.
      - ``tests/test_extract.py``, ``tests/test_cli.py``, ``tests/test_layout.py``
        (bad generators in ``tests/cases/``); ``miss:extract_pfet_threshold_tt``.
+   * - 24
+     - At 125 C and 1.2 V the drain of P6 sits only 105 mV below P3's drain at
+       fs_hot (0.899 V against t31 at 0.794 V), under 4 kT/q of 137 mV, so the
+       output branch loses its cascode and the supply rejection at 1 kHz falls
+       to 40.04 dB. It is 46.7 dB at 1.25 V and 52.3 dB at 1.4 V. The sizing
+       search judges N1, N2, N4, N4a, N5 and P8 by their drain voltage, but the
+       PMOS stack only by its DC mirror error, which stays at 0.19 %.
+     - The psrr_1khz row is met by 0.04 dB on the schematic, with nothing left
+       for the layout's parasitics or mismatch.
+     - Not fixed yet. The top of R2 is set by the 32 taps above N3, so the room
+       must come from the PMOS stack: a shorter or wider P1 to P3 or larger
+       cascodes, judged by P6's drain voltage at 125 C and 1.2 V in the search.
+       The curvature issue holds the rejection to 45 dB at every corner.
+     - The psrr bench in ``signoff run`` (fs_hot, 125 C, 1.2 V);
+       ``vtref:spec:psrr_1khz*``.

@@ -1,17 +1,15 @@
 import ast
 import importlib.util
-import os
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from gurvtr.kit import find_kit
 
 ROOT = Path(__file__).resolve().parents[1]
 BOX_SCRIPT = ROOT / "benches" / "box.py"
+COMMON_MODULE = ROOT / "benches" / "bench_common.py"
 CASES = ROOT / "tests" / "cases" / "box"
 LIMITS = ROOT / "signoff" / "vtref.limits.toml"
 SCHEMATIC = ROOT / "build" / "netlist" / "vtref.spice"
@@ -76,14 +74,16 @@ def write_table(path, text=TRIM_TABLE):
 
 
 # STANDARD LIBRARY ONLY
-def test_bench_imports_only_the_standard_library():
-    tree = ast.parse(BOX_SCRIPT.read_text())
+@pytest.mark.parametrize("script", [BOX_SCRIPT, COMMON_MODULE])
+def test_bench_imports_only_the_standard_library(script):
+    tree = ast.parse(script.read_text())
     modules = set()
     for node in ast.walk(tree):
         if isinstance(node, ast.Import):
             modules.update(alias.name.split(".")[0] for alias in node.names)
         elif isinstance(node, ast.ImportFrom):
             modules.add(node.module.split(".")[0])
+    modules.discard(COMMON_MODULE.stem)
     assert modules <= sys.stdlib_module_names, modules - sys.stdlib_module_names
 
 
@@ -320,7 +320,7 @@ def test_tap_at_vdd():
 )
 def test_ngspice_failure_lines(line):
     with pytest.raises(box.BoxError, match="sweep: ngspice output line 2"):
-        box.check_output(f"Circuit: * vtref\n{line}\n", "sweep")
+        box.bench_common.check_output(f"Circuit: * vtref\n{line}\n", "sweep")
 
 
 def test_ngspice_exit_status(tmp_path):
@@ -406,41 +406,16 @@ def test_bench_outside_signoff(monkeypatch, capsys):
 
 
 # WHOLE BENCH ON THE SCHEMATIC
-def run_bench(tmp_path, netlist):
-    assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing; make netlist writes it"
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.lib {find_kit().model_library} tt\n.temp 27\n.param vdd=1.4\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    environ = dict(
-        os.environ,
-        SIGNOFF_CORNER="tt",
-        SIGNOFF_PROCESS="tt",
-        SIGNOFF_VDD="1.4",
-        SIGNOFF_TEMP="27",
-        SIGNOFF_HEADER=str(header),
-        SIGNOFF_NETLIST=str(netlist),
-        SIGNOFF_DIR=str(folder),
-    )
+def run_bench(tmp_path, netlist, command_bench):
     table = write_table(tmp_path / "trim.csv")
-    return subprocess.run(
-        ["python3", str(BOX_SCRIPT), "--trim-table", str(table)],
-        cwd=ROOT,
-        env=environ,
-        capture_output=True,
-        text=True,
-        timeout=900,
-    )
+    return command_bench(tmp_path, BOX_SCRIPT, netlist, 27, ["--trim-table", str(table)])
 
 
-def test_bench_on_the_schematic(tmp_path):
-    result = run_bench(tmp_path, SCHEMATIC)
+def test_bench_on_the_schematic(tmp_path, command_bench, figures_of):
+    result = run_bench(tmp_path, SCHEMATIC, command_bench)
     assert result.returncode == 0, result.stderr
 
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
+    figures = figures_of(result.stdout)
     assert set(figures) == {"box_pct", "best_code", "ratio_error_steps", "vref_typ_v", "predicted_code", "mux_error_mv"}
     assert 0 <= figures["best_code"] <= 31 and figures["best_code"] == int(figures["best_code"])
     assert 0.6 <= figures["vref_typ_v"] <= 0.75
@@ -449,14 +424,14 @@ def test_bench_on_the_schematic(tmp_path):
     assert 0 <= figures["mux_error_mv"] <= 0.1
 
 
-def test_bench_refuses_a_reference_that_does_not_run(tmp_path):
+def test_bench_refuses_a_reference_that_does_not_run(tmp_path, command_bench):
     # R1 cut from N2's source, so R2 no longer carries R1's current
     text = SCHEMATIC.read_text() if SCHEMATIC.is_file() else ""
     assert "XR1_1 src2 r1_1 vss" in text, f"{SCHEMATIC} is missing or holds no XR1_1"
     broken = tmp_path / "vtref_r1_cut.spice"
     broken.write_text(text.replace("XR1_1 src2 r1_1 vss", "XR1_1 vss r1_1 vss"))
 
-    result = run_bench(tmp_path, broken)
+    result = run_bench(tmp_path, broken, command_bench)
     assert result.returncode != 0
     assert "not the running reference" in result.stderr
     assert result.stdout == ""

@@ -1,0 +1,38 @@
+* vtref untrimmed mismatch sample at the nominal trim code
+.param vdd=1.4
+
+* SUPPLY AND THE NETLIST'S NOMINAL TRIM CODE
+Vdd vdd 0 {vdd}
+Vt0 trim0 0 {vdd*(floor(vtref_nominal_code/1) - 2*floor(vtref_nominal_code/2))}
+Vt1 trim1 0 {vdd*(floor(vtref_nominal_code/2) - 2*floor(vtref_nominal_code/4))}
+Vt2 trim2 0 {vdd*(floor(vtref_nominal_code/4) - 2*floor(vtref_nominal_code/8))}
+Vt3 trim3 0 {vdd*(floor(vtref_nominal_code/8) - 2*floor(vtref_nominal_code/16))}
+Vt4 trim4 0 {vdd*(floor(vtref_nominal_code/16) - 2*floor(vtref_nominal_code/32))}
+Xdut vdd 0 vref trim0 trim1 trim2 trim3 trim4 vtref
+
+.csparam r1_units={vtref_r1_units}
+.csparam r2_units={vtref_r2_units}
+
+.include benches/running_state.spice
+
+.control
+op
+
+* As in the dc bench, a sample that is not the running reference prints no figure
+if v(xdut.src2) < 0.02
+  echo "error: V(R1) is $&v(xdut.src2) V, not the running reference"
+  quit 1
+end
+let i3_i2_ladder = (v(xdut.t31) - v(xdut.n3)) * r1_units / (r2_units * v(xdut.src2))
+if abs(i3_i2_ladder - 1) > 0.2
+  echo "error: R2 carries $&i3_i2_ladder times the current of R1, not the running reference"
+  quit 1
+end
+if v(vref) > v(vdd)
+  echo "error: vref is above vdd, not the running reference"
+  quit 1
+end
+
+echo "vref_v = $&v(vref)"
+.endc
+.end

@@ -16,7 +16,7 @@ gurvtr sizes a trimmable threshold-voltage reference on sky130A and carries one 
 | `netlist/schematic/` | `vtref.spice`, the schematic with the cells `vtref_pair` and `vtref_res`, typed out by `gurvtr netlist` from the sizes and committed as a hand-over view |
 | `netlist/sizing/` | `sizes.json`, the sizes that `gurvtr size` writes, `trim_table.csv`, the trim table that `gurvtr trim` writes, and `search.csv`, the record of every candidate of the sizing search, all committed |
 | `mag/` | Magic Tcl generators of the cell layouts, run by `make layout` through `magic_build.sh` into `build/gds/`, and `pair_centroids.py` and `res_centroids.py`, which read the centroids of the pair and the resistor array back from their GDS |
-| `benches/` | sign-off benches (`dc.sp`, and `box.py` with its decks `box.sp` and `box_confirm.sp`), the running-state node set that every bench and study reads (`running_state.spice`), and studies run outside CI (`study/`) |
+| `benches/` | sign-off benches (the decks `dc.sp`, `mc.sp` and `psrr.sp`, the command benches `box.py` with `box.sp` and `box_confirm.sp`, and `startup.py` with `startup.sp` and `startup_dead.sp`, and their shared helpers `bench_common.py`), the running-state node set that every bench and study reads (`running_state.spice`), and studies run outside CI (`study/`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`pending`) |
 | `gurvtr/` | the Python package |
 | `tests/` | pytest files, our own inputs in `cases/`, files from elsewhere in `fixtures/`, and the patches of the planted faults in `faults/` |
@@ -73,9 +73,9 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 Sign-off judges the built netlist `build/netlist/vtref.spice`, and its rebuilt check holds the committed `netlist/schematic/vtref.spice` equal to it, so both must come from the same sizes.
 
-Today the run ends `SIGNOFF OPEN`. The cells `vtref_pair` and `vtref_res` are clean in DRC, LVS and extraction, and the supply current, box and ratio rows are met on the schematic at all five corners, but the whole block is not laid out and the mismatch, supply-rejection and start-up benches are not written yet.
+Today the run ends `SIGNOFF OPEN`. The cells `vtref_pair` and `vtref_res` are clean in DRC, LVS and extraction, and every row of the specification but the area is met on the schematic, but the whole block is not laid out, so each row stays open until it is met on the extracted netlist.
 
-The box bench is a command bench, `python3 benches/box.py`, run by sign-off once a corner. It reads every tap of the block from DC sweeps of temperature (-40 to 125 C in 1 C steps, at 1.2, 1.4 and 1.6 V), takes the code of least box, confirms it through the mux at both temperature and supply ends, and compares its ratio with the predicted ratio of `build/gurvtr/trim_table.csv`. It uses only Python's standard library, and it exits with status 1, printing no figure, when a run is not the running reference, a data file is missing or garbled, or ngspice reports an error. The planted fault `ratio_three_steps` moves the predicted ratio by three steps in a copy of the project, and the ratio row must fail there. `doc/vtref_schematic.md` gives the figures of the schematic and `doc/design_review.rst` the faults found so far.
+The box bench is a command bench, `python3 benches/box.py`, run by sign-off once a corner. It reads every tap of the block from DC sweeps of temperature (-40 to 125 C in 1 C steps, at 1.2, 1.4 and 1.6 V), takes the code of least box, confirms it through the mux at both temperature and supply ends, and compares its ratio with the predicted ratio of `build/gurvtr/trim_table.csv`. It uses only Python's standard library, and it exits with status 1, printing no figure, when a run is not the running reference, a data file is missing or garbled, or ngspice reports an error. The planted faults are patches in `tests/faults/`, each applied by sign-off to a copy of the project, which rebuilds what the patch touches and must then fail one row: `ratio_three_steps` moves the predicted ratio by three steps (ratio_agreement), `cascode_deleted` removes N4 (psrr_1khz), and `n2_width_halved` halves N2 (box_variation). The first line of each says that it is a deliberate test bug. `doc/vtref_schematic.md` gives the figures of the schematic and `doc/design_review.rst` the faults found so far.
 
 ## Tools
 

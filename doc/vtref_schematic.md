@@ -88,27 +88,71 @@ The box bench of sign-off (`benches/box.py`, decks `box.sp` and `box_confirm.sp`
 
 `VARIANT=cascode_l1 bash benches/study/tap_box.sh` runs the same study with every L 2 um device of the core (P4 to P6, P8, N4 and N5) at L 1 um. On the first schematic it changed the box by -0.05 to +0.04 % and moved the best code at ss and fs by one; it has not been run on the sized schematic.
 
+## Mismatch
+
+The mc bench (`benches/mc.sp`) is the operating point of the dc bench at the nominal code, 27 C and 1.4 V, with the same tests of the running state, printing vref. Sign-off runs it at tt with the kit's mismatch switched on and 40 fixed seeds, untrimmed. On the sized schematic the 40 samples give vref from 0.6605 to 0.6976 V, a mean of 0.6808 V and a sigma of 7.95 mV, so sigma/mean is 1.17 % against the 2 % row.
+
+| source | sigma/mean |
+|---|---|
+| `gurvtr size` prediction (Pelgrom pair coefficients and the core deck's offset slopes) | 1.32 % |
+| mc bench in sign-off, 40 seeds | 1.17 % |
+| `benches/study/mc_op.sh`, 40 copies at tt_mm, seeds 20261225 to 20261229 | 1.42 % |
+
+The prediction lies between the two Monte Carlo runs, 13 % above the bench and 7 % below the study. A sigma estimated from 40 samples carries a standard error of about 11 %, so the two runs of the same block part by about 1.4 standard errors of their difference, and the prediction agrees with either within that scatter. The prediction's own bias is low, because the extracted nfet Pelgrom coefficient is 8 % below the kit's (`doc/sizing.md`, Hand checks), and it leaves out the mismatch of N4, N4a and the cascodes.
+
+## Supply rejection
+
+The psrr bench (`benches/psrr.sp`) puts 1 V of AC on vdd with 1 pF on vref at the nominal code, after the tests of the running state on its operating point, and prints 20 log(vdd/vref) at 1 kHz (and at 10 Hz, for reference). Sign-off runs it at every corner at -40, 27 and 125 C and at 1.2 and 1.6 V. The figures below are from `signoff run signoff/vtref.toml` on the schematic.
+
+| corner | least PSRR at 1 kHz (dB) | at | margin to 40 dB | most (dB) |
+|---|---|---|---|---|
+| tt | 44.95 | 125 C, 1.2 V | 4.95 | 53.98 |
+| ss_cold | 45.04 | 125 C, 1.2 V | 5.04 | 53.99 |
+| ff_hot | 44.04 | 125 C, 1.2 V | 4.04 | 53.90 |
+| sf_cold | 47.29 | 125 C, 1.2 V | 7.29 | 54.19 |
+| fs_hot | 40.04 | 125 C, 1.2 V | 0.04 | 53.73 |
+
+At 1 kHz the rejection lies within 0.8 dB of its value at 10 Hz. It falls at 125 C and 1.2 V at every corner, where P6 runs out of drain voltage. At fs_hot there, P3's drain sits at 0.899 V and the top of R2 (t31) at 0.794 V, so P6 has 105 mV against 4 kT/q of 137 mV, and the rejection climbs from 40.0 to 46.7, 50.0 and 52.3 dB at 1.25, 1.3 and 1.4 V. The row is met with 0.04 dB to spare, which leaves nothing for the layout's parasitics (design review, row 24).
+
+Without N4 the rejection falls to 22.5 to 27.4 dB, which the fault cascode_deleted shows (section Faults).
+
+## Faults
+
+Each planted fault is a patch in `tests/faults/` that sign-off applies to a copy of the project, where it rebuilds what the patch touches and runs the one row that must fail. The figures are from `signoff run signoff/vtref.toml` on the schematic.
+
+| fault | patch | row | result |
+|---|---|---|---|
+| cascode_deleted | N4 removed from the sizes (0 units), and N2's drain joined to node a | psrr_1khz | caught, 22.46 to 27.36 dB at the 30 points |
+| n2_width_halved | N2 at 16 units (K 4), the pair array 5 by 4 | box_variation | caught, 3.94 to 4.55 % at the five corners |
+| ratio_three_steps | the predicted ratio of `gurvtr trim` moved up by three steps | ratio_agreement | caught, 2.63 to 3.54 steps |
+
+The first two rebuild only the netlist, so each is caught by its figure on the schematic and not by a missing layout.
+
 ## Start-up
 
-`benches/study/startup_cases.sh` starts the schematic in three ways at every kit section, at -40 and 125 C and at 1.2 and 1.6 V, with 1 pF on vref and the nominal code:
+The startup bench (`benches/startup.py`, decks `startup.sp` and `startup_dead.sp`) starts the block with 1 pF on vref at the nominal code, at the corner's supply and at -40 and 125 C. Its final value is an operating point of the running reference at the same corner, temperature and supply, never the end of a transient, and the start time is the last time the output lies more than 1 % from it. A run fails when the output ends more than 1 % from the final value, so a reference that never starts cannot read as settled. Set trim bits follow vdd through 0 V sources, as on-chip logic would.
 
-- dead at full supply: switches close over the first microsecond from the running state, hold node a at vdd and g, vcn and su at 0 V until 50 us, then let go;
-- a supply ramp from 0 V in 10 us;
-- a supply ramp from 0 V in 10 ms.
+- A supply ramp from 0 V in 10 us, run to 500 us, at every corner. Its start time, counted from the start of the ramp, is the figure of the startup_time row.
+- At ss_cold and sf_cold, the two cold corners at 1.2 V, two more starts must settle: dead at full supply, where switches close over the first microsecond from the running state, hold node a at vdd and g, vcn and su at 0 V until 50 us and then let go, and a ramp from 0 V in 10 ms, run to 12 ms.
 
-The final value is an operating point of the running reference at the same section, temperature and supply, and the start time is the last time the output lies more than 1 % from it, counted from the release or from the start of the ramp. A case passes when the output ends within 1 % of the final value, and a dead case also needs the output below half its final value at the end of the hold. Steps are at most 50 ns (2 us on the 10 ms ramps). A run is reported as non-physical rather than as a failure of the circuit when R1's top falls below -0.1 V after the release, or when a tap ends outside 0 V to vdd (design review, row 15).
+Steps are at most 50 ns (2 us on the 10 ms ramp). A dead start also needs the output below half its final value at the release. R1's top below -0.1 V after the release, or a tap outside 0 V to vdd at the end, marks the run non-physical (design review, row 15), and it fails. The figures below are from `signoff run signoff/vtref.toml` on the sized schematic, code 20.
 
-With the switches closed at time 0, the first operating point of the dead case at sf, -40 C, 1.6 V landed on a non-physical state: tap 0 at 2.87 V and tap 21 at -0.33 V, with the core running. The switches therefore close over the first microsecond, and R1's top is judged from the release on, because it dips to -0.27 V while the switches pull g down through N2's gate capacitance.
+| corner | temperature (C) | 10 us ramp (us) | dead, from the release (us) | 10 ms ramp (us) | final value (V) |
+|---|---|---|---|---|---|
+| tt | -40 | 21.6 | | | 0.6862 |
+| tt | 125 | 19.7 | | | 0.6870 |
+| ss_cold | -40 | 33.6 | 11.3 | 7831 | 0.7063 |
+| ss_cold | 125 | 22.7 | 13.4 | 8627 | 0.7048 |
+| ff_hot | -40 | 18.9 | | | 0.6676 |
+| ff_hot | 125 | 17.6 | | | 0.6711 |
+| sf_cold | -40 | 34.0 | 12.3 | 8308 | 0.6566 |
+| sf_cold | 125 | 19.8 | 10.6 | 8456 | 0.6607 |
+| fs_hot | -40 | 21.5 | | | 0.7172 |
+| fs_hot | 125 | 20.5 | | | 0.7166 |
 
-The figures below are from two runs on the schematic at the first sizes, code 21, one job at a time: the dead starts from `CASES="*_dead"`, the other starts from the run before the last change to the dead case (the ramps were not touched by it). The 10 ms ramp was run only at the four crossings of the corner table, ss and sf at -40 C and 1.2 V, ff and fs at 125 C and 1.6 V, because each takes minutes. All 44 cases settle.
+The worst 10 us start, 34.0 us at sf_cold and -40 C, leaves 166 us to the 200 us limit. On the 10 ms ramp the reference follows the supply and settles once the supply passes about 0.6 to 0.8 of its final value, so that time measures the ramp, not the start-up. During the dead hold the output stays at 0.34 V or less.
 
-| start | cases | start time (us) | worst case |
-|---|---|---|---|
-| dead at full supply, from release | 20 | 10.4 to 14.7 | sf, -40 C, 1.2 V |
-| 10 us ramp, from the start of the ramp | 20 | 18.9 to 43.4 | sf, -40 C, 1.2 V |
-| 10 ms ramp, from the start of the ramp | 4 | 5871 to 8383 | ss, -40 C, 1.2 V |
-
-During the hold the output stays at 0.33 V or less. On the 10 ms ramp the reference follows the supply and settles within 1 % once the supply passes about 0.6 to 0.8 of its final value, so the start time there measures the ramp, not the start-up. The start-up bench will judge the 10 us ramp against the 200 us limit and the other two starts for settling. These cases have not been run on the sized netlist.
+`benches/study/startup_cases.sh` runs the same three starts at every kit section, both temperature ends and both supplies (44 cases), outside CI. On the first sizes all 44 settled, the dead starts in 10.4 to 14.7 us and the 10 us ramps in 18.9 to 43.4 us. With its switches closed at time 0, the dead case at sf, -40 C, 1.6 V began on a non-physical state (tap 0 at 2.87 V and tap 21 at -0.33 V, core running), which is why the switches close over the first microsecond. The study has not been run on the sized netlist.
 
 ## Cell layouts
 
