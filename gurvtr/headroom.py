@@ -29,14 +29,26 @@ class HeadroomError(RuntimeError):
 
 # Device currents are read by schematic instance name, so these probes serve only the
 # schematic. The bench itself prints only node voltages, which survive extraction.
+def instance_paths(design, cell: str, prefix: str) -> list[str]:
+    # every instance below cell, by its ngspice path
+    paths = []
+    for item in design.subckts[cell].instances:
+        path = f"{prefix}.{item.name.lower()}"
+        paths.append(path)
+        if item.cell in design.subckts:
+            paths += instance_paths(design, item.cell, path)
+    return paths
+
+
 def probes(schematic: Path) -> list[str]:
-    top = netlist.read(schematic).subckts.get(netlist.TOP)
+    design = netlist.read(schematic)
+    paths = instance_paths(design, netlist.TOP, "xdut") if netlist.TOP in design.subckts else []
     lines = []
     for branch in (1, 2, 3):
-        units = [item.name.lower() for item in (top.instances if top else []) if re.fullmatch(rf"xp{branch}_\d+", item.name.lower())]
+        units = [path for path in paths if re.fullmatch(rf"xp{branch}_\d+", path.rsplit(".", 1)[1])]
         if not units:
             raise HeadroomError(f"{schematic} has no units of P{branch} (XP{branch}_1 and on) to probe.")
-        lines.append(f"let i{branch} = " + " + ".join(f"@m.xdut.{unit}.msky130_fd_pr__pfet_01v8_lvt[id]" for unit in units))
+        lines.append(f"let i{branch} = " + " + ".join(f"@m.{unit}.msky130_fd_pr__pfet_01v8_lvt[id]" for unit in units))
     return lines + [
         "let i1_over_i2 = i1 / i2",
         "let i3_over_i2 = i3 / i2",

@@ -59,6 +59,9 @@ PAIR_WIDTH = (2.0, 4.0)
 PAIR_LENGTH = (0.5, 20.0)
 PAIR_STEP = 0.01  # the kit centres the unit, so an odd count of grid steps is drawn one step longer
 UNIT_LENGTH = (2.0, 20.0)
+MIRROR_LEAST_LENGTH = 1.0  # the mirror units' metal1 gate column
+RN_LEAST_LENGTH = 0.51     # the kit draws the body 0.16 um short of l
+STACK_LEAST_LENGTH = 0.52  # P10's gate spine
 
 NAMES = tuple(name for pair in TRANSISTORS for name in pair) + LENGTHS + tuple(COUNTS)
 
@@ -161,6 +164,23 @@ def check(sizes: dict) -> list[str]:
     elif not n1_grids(sizes["n1_units"], sizes["pair_columns"], sizes["pair_rows"]):
         problems.append(f"n1_units {sizes['n1_units']} cannot form a grid symmetric about the centre of "
                         f"{sizes['pair_columns']} x {sizes['pair_rows']} places")
+
+    # MIRROR, NMOS GROUP AND REPLICA LAYOUT
+    if sizes["mirror_units"] % 2:
+        problems.append(f"mirror_units is {sizes['mirror_units']}, but the mirror layout places P1 to P3 in mirrored pairs and needs an even count")
+    for name in ("mirror_l", "cascode_l"):
+        if sizes[name] < MIRROR_LEAST_LENGTH:
+            problems.append(f"{name} is {number(sizes[name])} um, but the mirror layout needs {number(MIRROR_LEAST_LENGTH)} um or more")
+    for name in ("n3_w", "n3_l", "n4_w", "n4_l", "n4a_w", "n4a_l", "n5_w", "n5_l"):
+        if not on_grid(sizes[name], PAIR_STEP):
+            problems.append(f"{name} is {number(sizes[name])} um, but the NMOS group layout takes multiples of {number(PAIR_STEP)} um only")
+    for name in ("p10_w", "p10_l", "n8_w", "n8_l", "n9_w", "n9_l"):
+        if not on_grid(sizes[name], PAIR_STEP):
+            problems.append(f"{name} is {number(sizes[name])} um, but the start-up layout takes multiples of {number(PAIR_STEP)} um only")
+    if sizes["p10_stack"] > 1 and sizes["p10_l"] < STACK_LEAST_LENGTH:
+        problems.append(f"p10_l is {number(sizes['p10_l'])} um, but a stack of P10 units needs {number(STACK_LEAST_LENGTH)} um or more for its gate spine")
+    if sizes["rn_l"] < RN_LEAST_LENGTH:
+        problems.append(f"rn_l is {number(sizes['rn_l'])} um, but the replica layout needs {number(RN_LEAST_LENGTH)} um or more")
 
     # RESISTOR LAYOUT
     low, high = UNIT_LENGTH
@@ -276,53 +296,87 @@ def units(prefix: str, count: int, nets, cell: str, width, length) -> list[str]:
     return [card(f"{prefix}_{unit}", nets, cell, width, length) for unit in range(1, count + 1)]
 
 
-def top_subckt(sizes: dict) -> list[str]:
+def mirror_subckt(sizes: dict) -> list[str]:
     s = sizes
-    lines = [".subckt vtref vdd vss vref " + " ".join(f"trim{bit}" for bit in range(TRIM_BITS)), ""]
-
-    lines.append("* mirror, first stage")
+    top = f"t{s['taps'] - 1}"
+    lines = [f".subckt vtref_mirror a g s1 s2 s3 s7 {top} vcn vdd", "* first stage"]
     for branch in (1, 2, 3):
         lines += units(f"XP{branch}", s["mirror_units"], [f"s{branch}", "a", "vdd", "vdd"], PFET_LVT, s["mirror_w"], s["mirror_l"])
-    lines += ["", "* mirror, second stage with its gates on node a"]
-    for branch, drain in ((4, "g"), (5, "a"), (6, f"t{s['taps'] - 1}")):
+    lines.append(card("XP7", ["s7", "a", "vdd", "vdd"], PFET_LVT, s["mirror_w"], s["mirror_l"]))
+    lines.append("* second stage with its gates on node a")
+    for branch, drain in ((4, "g"), (5, "a"), (6, top)):
         lines += units(f"XP{branch}", s["mirror_units"], [drain, "a", f"s{branch - 3}", "vdd"], PFET_LVT, s["cascode_w"], s["cascode_l"])
+    lines.append(card("XP8", ["vcn", "a", "s7", "vdd"], PFET_LVT, s["cascode_w"], s["cascode_l"]))
+    lines.append(".ends vtref_mirror")
+    return lines
 
-    lines += ["", "* drain-equalising cascodes"]
+
+def nmos_subckt(sizes: dict) -> list[str]:
+    s = sizes
+    lines = [".subckt vtref_nmos a g n1d n2d n3 vcn rn0 vss", "* drain-equalising cascodes"]
     lines.append(card("XN4a", ["g", "vcn", "n1d", "vss"], NFET_LVT, s["n4a_w"], s["n4a_l"]))
     lines += units("XN4", s["n4_units"], ["a", "vcn", "n2d", "vss"], NFET_LVT, s["n4_w"], s["n4_l"])
-
-    lines += ["", "* pair, resistors and reference device"]
-    lines.append("Xpair g n1d n2d src2 vss vtref_pair")
-    lines.append(wrap(["Xres", "src2", "n3", *(f"t{tap}" for tap in range(s["taps"])), "vss", "vtref_res"]))
+    lines.append("* reference device and cascode bias")
     lines += units("XN3", s["n3_units"], ["n3", "n3", "vss", "vss"], NFET_LVT, s["n3_w"], s["n3_l"])
-
-    lines += ["", "* cascode bias"]
-    lines.append(card("XP7", ["s7", "a", "vdd", "vdd"], PFET_LVT, s["mirror_w"], s["mirror_l"]))
-    lines.append(card("XP8", ["vcn", "a", "s7", "vdd"], PFET_LVT, s["cascode_w"], s["cascode_l"]))
     lines.append(card("XN5", ["vcn", "vcn", "rn0", "vss"], NFET_LVT, s["n5_w"], s["n5_l"]))
-    for name, start, end in chain("XRN", s["rn_units"], "rn0", "vss", lambda unit: f"rn{unit}"):
-        lines.append(card(name, [start, end, "vss"], RESISTOR, length=s["rn_l"]))
+    lines.append(".ends vtref_nmos")
+    return lines
 
-    lines += ["", "* start-up"]
+
+def replica_subckt(sizes: dict) -> list[str]:
+    lines = [".subckt vtref_rn rn0 vss"]
+    for name, start, end in chain("XRN", sizes["rn_units"], "rn0", "vss", lambda unit: f"rn{unit}"):
+        lines.append(card(name, [start, end, "vss"], RESISTOR, length=sizes["rn_l"]))
+    lines += [card(f"XRND{unit}", ["vss"] * 3, RESISTOR, length=sizes["rn_l"]) for unit in (1, 2)]
+    lines.append(".ends vtref_rn")
+    return lines
+
+
+def startup_subckt(sizes: dict) -> list[str]:
+    s = sizes
+    lines = [".subckt vtref_startup a vcn su vdd vss"]
     for name, start, end in chain("XP10", s["p10_stack"], "su", "vdd", lambda unit: f"pu{unit}"):
         lines.append(card(name, [start, "vcn", end, "vdd"], PFET, s["p10_w"], s["p10_l"]))
     lines.append(card("XN8", ["su", "vcn", "vss", "vss"], NFET_LVT, s["n8_w"], s["n8_l"]))
     lines.append(card("XN9", ["a", "su", "vss", "vss"], NFET, s["n9_w"], s["n9_l"]))
+    lines.append(".ends vtref_startup")
+    return lines
 
-    lines += ["", "* trim inverters, tb the complement and ts the buffered bit"]
+
+def mux_subckt(sizes: dict) -> list[str]:
+    taps = [f"t{tap}" for tap in range(sizes["taps"])]
+    trims = [f"trim{bit}" for bit in range(TRIM_BITS)]
+    lines = [wrap([".subckt vtref_mux", *taps, *trims, "vref vdd vss"])]
+    lines.append("* trim inverters, tb the complement and ts the buffered bit")
     for bit in range(TRIM_BITS):
         lines.append(f"XI{bit}b trim{bit} tb{bit} vdd vss vtref_inv")
         lines.append(f"XI{bit}s tb{bit} ts{bit} vdd vss vtref_inv")
-
-    lines += ["", "* tap mux, a binary tree from trim0 (LSB) to trim4"]
-    inputs = [f"t{tap}" for tap in range(s["taps"])]
+    lines.append("* binary tree from trim0 (LSB) to trim4")
+    inputs = taps
     for level in range(TRIM_BITS):
         outputs = [f"m{level}_{index}" for index in range(len(inputs) // 2)] if level < TRIM_BITS - 1 else ["vref"]
         for index, output in enumerate(outputs):
             lines.append(f"XM{level}_{index} {inputs[2 * index]} {inputs[2 * index + 1]} {output} ts{level} tb{level} vdd vss vtref_mux2")
         inputs = outputs
-    lines.append(".ends vtref")
+    lines.append(".ends vtref_mux")
     return lines
+
+
+def top_subckt(sizes: dict) -> list[str]:
+    s = sizes
+    taps = [f"t{tap}" for tap in range(s["taps"])]
+    trims = [f"trim{bit}" for bit in range(TRIM_BITS)]
+    return [
+        ".subckt vtref vdd vss vref " + " ".join(trims),
+        f"Xmirror a g s1 s2 s3 s7 {taps[-1]} vcn vdd vtref_mirror",
+        "Xnmos a g n1d n2d n3 vcn rn0 vss vtref_nmos",
+        "Xpair g n1d n2d src2 vss vtref_pair",
+        wrap(["Xres", "src2", "n3", *taps, "vss", "vtref_res"]),
+        "Xrn rn0 vss vtref_rn",
+        "Xstartup a vcn su vdd vss vtref_startup",
+        wrap(["Xmux", *taps, *trims, "vref", "vdd", "vss", "vtref_mux"]),
+        ".ends vtref",
+    ]
 
 
 def netlist_text(sizes: dict, source) -> str:
@@ -339,6 +393,21 @@ def netlist_text(sizes: dict, source) -> str:
         *resistor_subckt(sizes),
         "",
         *cells(sizes),
+        "",
+        "* PMOS MIRROR",
+        *mirror_subckt(sizes),
+        "",
+        "* NMOS GROUP",
+        *nmos_subckt(sizes),
+        "",
+        "* REPLICA STRING",
+        *replica_subckt(sizes),
+        "",
+        "* START-UP",
+        *startup_subckt(sizes),
+        "",
+        "* TAP MUX AND TRIM INVERTERS",
+        *mux_subckt(sizes),
         "",
         "* REFERENCE",
         *top_subckt(sizes),

@@ -6,7 +6,8 @@ from gurvtr import corners, headroom, ngspice, schematic
 from gurvtr.kit import find_kit
 from gurvtr.headroom import HeadroomError, Point
 
-FIRST_SIZES = Path(__file__).resolve().parent / "cases" / "sizes_first_schematic.json"
+CASES = Path(__file__).resolve().parent / "cases"
+FIRST_SIZES = CASES / "sizes_first_schematic.json"
 SF_COLD = corners.choose(["sf_cold"])[0]
 FF_HOT = corners.choose(["ff_hot"])[0]
 COLD = Point(SF_COLD, -40.0, 1.2)
@@ -203,8 +204,12 @@ def test_dc_bench_refuses_a_reference_that_does_not_run(tmp_path):
 
 def test_dc_bench_refuses_the_non_physical_state(tmp_path):
     # The first N4a and a short node set put vref at 1.76 V and tap 31 at -0.38 V in
-    # an operating point at ff, 125 C, 1.2 V (design review, row 15)
-    text = first_schematic_text()
+    # an operating point at ff, 125 C, 1.2 V (design review, row 15). The case is
+    # the flat, hand-written first schematic: the typed-out netlist groups the block
+    # into cells, and ngspice then converges to the running state from the same node set.
+    sizes = schematic.read(FIRST_SIZES)
+    text = (f".param vtref_r1_units={sizes['r1_units']} vtref_r2_units={schematic.r2_units(sizes)} "
+            f"vtref_nominal_code={sizes['nominal_code']}\n" + (CASES / "first_schematic.spice").read_text())
     units = "\n".join(f"XN4a_{unit} g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2" for unit in range(1, 5))
     first = tmp_path / "vtref_first_n4a.spice"
     first.write_text(text.replace("XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2", units))

@@ -40,6 +40,21 @@ def cards(design):
     }
 
 
+def flat_devices(design, cell="vtref", nets=None, prefix=""):
+    # kit devices with the top's net names; inner nets keep their own names, which
+    # are unique in this design. Dummies with every terminal on vss are left out, as LVS drops them.
+    subckt = design.subckts[cell]
+    mapping = dict(zip(subckt.ports, nets or subckt.ports))
+    devices = []
+    for item in subckt.instances:
+        connected = tuple(mapping.get(net, net) for net in item.nets)
+        if item.cell in design.subckts:
+            devices += flat_devices(design, item.cell, connected)
+        elif set(connected) != {"vss"}:
+            devices.append((item.cell, connected, tuple(sorted(item.parameters.items()))))
+    return sorted(devices)
+
+
 def problems(tmp_path, **changes):
     with pytest.raises(schematic.SizesError) as caught:
         schematic.read(sizes_file(tmp_path, **changes))
@@ -50,7 +65,8 @@ def problems(tmp_path, **changes):
 def test_first_sizes_give_the_hand_written_netlist(tmp_path):
     design = typed_out(tmp_path)
     assert design.problems == [] and netlist.check(design) == []
-    assert cards(design) == cards(netlist.read(HAND_WRITTEN))
+    # The typed-out netlist groups the block into cells, the hand-written one is flat
+    assert flat_devices(design) == flat_devices(netlist.read(HAND_WRITTEN))
 
 
 def test_committed_netlist_is_typed_out():
@@ -82,10 +98,13 @@ def test_shortest_pair_is_taken(tmp_path):
 
 
 def test_stack_and_string_follow_the_sizes(tmp_path):
-    top = {item.name: item for item in typed_out(tmp_path, p10_stack=1, rn_units=2, n5_l=1.5).subckts["vtref"].instances}
-    assert top["XP10_1"].nets == ["su", "vcn", "vdd", "vdd"] and "XP10_2" not in top
-    assert [top["XRN_1"].nets[:2], top["XRN_2"].nets[:2]] == [["rn0", "rn1"], ["rn1", "vss"]]
-    assert top["XN5"].parameters == {"w": "2", "l": "1.5"}
+    design = typed_out(tmp_path, p10_stack=1, rn_units=2, n5_l=1.5)
+    cell = lambda name: {item.name: item for item in design.subckts[name].instances}
+    startup, replica, group = cell("vtref_startup"), cell("vtref_rn"), cell("vtref_nmos")
+    assert startup["XP10_1"].nets == ["su", "vcn", "vdd", "vdd"] and "XP10_2" not in startup
+    assert [replica["XRN_1"].nets[:2], replica["XRN_2"].nets[:2]] == [["rn0", "rn1"], ["rn1", "vss"]]
+    assert [replica[f"XRND{unit}"].nets for unit in (1, 2)] == [["vss"] * 3] * 2
+    assert group["XN5"].parameters == {"w": "2", "l": "1.5"}
 
 
 # REFUSED SIZES
@@ -145,11 +164,24 @@ def test_wrong_unit(tmp_path):
     ({"pair_l": 1.005}, r"pair_l is 1.005 um, but the pair layout takes multiples of 0.01 um only"),
     ({"pair_w": 2.005}, r"pair_w is 2.005 um, but the pair layout takes multiples of 0.01 um only"),
     ({"res_l": 1.0}, r"res_l is 1 um, but the resistor layout takes 2 to 20 um"),
+    ({"mirror_units": 3}, r"mirror_units is 3, but the mirror layout places P1 to P3 in mirrored pairs and needs an even count"),
+    ({"mirror_l": 0.995}, r"mirror_l is 0.995 um, but the mirror layout needs 1 um or more"),
+    ({"cascode_l": 0.995}, r"cascode_l is 0.995 um, but the mirror layout needs 1 um or more"),
+    ({"n3_l": 0.505}, r"n3_l is 0.505 um, but the NMOS group layout takes multiples of 0.01 um only"),
+    ({"n4a_w": 1.005}, r"n4a_w is 1.005 um, but the NMOS group layout takes multiples of 0.01 um only"),
+    ({"rn_l": 0.505}, r"rn_l is 0.505 um, but the replica layout needs 0.51 um or more"),
+    ({"p10_w": 0.425}, r"p10_w is 0.425 um, but the start-up layout takes multiples of 0.01 um only"),
+    ({"p10_l": 0.51}, r"p10_l is 0.51 um, but a stack of P10 units needs 0.52 um or more for its gate spine"),
 ])
 def test_size_out_of_range(tmp_path, changes, message):
     found = problems(tmp_path, **changes)
     assert any(re.search(message, problem) for problem in found), found
     assert all(problem.startswith(str(tmp_path / "sizes.json")) for problem in found)
+
+
+def test_layout_limits_hold_just_inside(tmp_path):
+    found = problems(tmp_path, mirror_units=3, mirror_l=1.0, cascode_l=1.0, n3_l=0.51, rn_l=0.51, p10_l=0.52)
+    assert [problem for problem in found if any(name in problem for name in ("mirror_l", "cascode_l", "n3_l", "rn_l", "p10_l"))] == []
 
 
 # COMMAND

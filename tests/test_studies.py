@@ -81,7 +81,7 @@ def test_drift_netlist_replaces_every_unit_and_nothing_else():
     study = drift_study()
     text = SCHEMATIC.read_text()
     units = [line for line in text.splitlines() if "sky130_fd_pr__res_xhigh_po_0p69" in line]
-    assert len(units) == 12 + 56 + 16 + 4  # R1, R2 up to t31, RN and the array's dummies
+    assert len(units) == 12 + 56 + 16 + 4 + 2  # R1, R2 up to t31, RN, and the dummies of the array and of RN
     changed = study.drift_netlist(text, {"6.12": 19303.2, "61.2": 193057.0}, -2.47e-3, 2.7e-6)
     differ = [(old, new) for old, new in zip(text.splitlines(), changed.splitlines()) if old != new]
     assert len(changed.splitlines()) == len(text.splitlines())

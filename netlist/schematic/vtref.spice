@@ -166,10 +166,9 @@ XP out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 .ends vtref_inv
 
-* REFERENCE
-.subckt vtref vdd vss vref trim0 trim1 trim2 trim3 trim4
-
-* mirror, first stage
+* PMOS MIRROR
+.subckt vtref_mirror a g s1 s2 s3 s7 t31 vcn vdd
+* first stage
 XP1_1 s1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
 XP1_2 s1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
 XP1_3 s1 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
@@ -182,8 +181,8 @@ XP3_1 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
 XP3_2 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
 XP3_3 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
 XP3_4 s3 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
-
-* mirror, second stage with its gates on node a
+XP7 s7 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
+* second stage with its gates on node a
 XP4_1 g a s1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
 XP4_2 g a s1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
 XP4_3 g a s1 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
@@ -196,25 +195,25 @@ XP6_1 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
 XP6_2 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
 XP6_3 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
 XP6_4 t31 a s3 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
+XP8 vcn a s7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
+.ends vtref_mirror
 
+* NMOS GROUP
+.subckt vtref_nmos a g n1d n2d n3 vcn rn0 vss
 * drain-equalising cascodes
 XN4a g vcn n1d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=3
 XN4_1 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 XN4_2 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 XN4_3 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 XN4_4 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
-
-* pair, resistors and reference device
-Xpair g n1d n2d src2 vss vtref_pair
-Xres src2 n3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
-+ t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss vtref_res
+* reference device and cascode bias
 XN3_1 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 XN3_2 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
-
-* cascode bias
-XP7 s7 a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20
-XP8 vcn a s7 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2
 XN5 vcn vcn rn0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+.ends vtref_nmos
+
+* REPLICA STRING
+.subckt vtref_rn rn0 vss
 XRN_1 rn0 rn1 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
 XRN_2 rn1 rn2 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
 XRN_3 rn2 rn3 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
@@ -231,14 +230,23 @@ XRN_13 rn12 rn13 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
 XRN_14 rn13 rn14 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
 XRN_15 rn14 rn15 vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
 XRN_16 rn15 vss vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRND1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+XRND2 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=61.2
+.ends vtref_rn
 
-* start-up
+* START-UP
+.subckt vtref_startup a vcn su vdd vss
 XP10_1 su vcn pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 XP10_2 pu1 vcn pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 XP10_3 pu2 vcn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
 XN8 su vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 XN9 a su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+.ends vtref_startup
 
+* TAP MUX AND TRIM INVERTERS
+.subckt vtref_mux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19
++ t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 trim0 trim1 trim2 trim3 trim4
++ vref vdd vss
 * trim inverters, tb the complement and ts the buffered bit
 XI0b trim0 tb0 vdd vss vtref_inv
 XI0s tb0 ts0 vdd vss vtref_inv
@@ -250,8 +258,7 @@ XI3b trim3 tb3 vdd vss vtref_inv
 XI3s tb3 ts3 vdd vss vtref_inv
 XI4b trim4 tb4 vdd vss vtref_inv
 XI4s tb4 ts4 vdd vss vtref_inv
-
-* tap mux, a binary tree from trim0 (LSB) to trim4
+* binary tree from trim0 (LSB) to trim4
 XM0_0 t0 t1 m0_0 ts0 tb0 vdd vss vtref_mux2
 XM0_1 t2 t3 m0_1 ts0 tb0 vdd vss vtref_mux2
 XM0_2 t4 t5 m0_2 ts0 tb0 vdd vss vtref_mux2
@@ -283,4 +290,17 @@ XM2_3 m1_6 m1_7 m2_3 ts2 tb2 vdd vss vtref_mux2
 XM3_0 m2_0 m2_1 m3_0 ts3 tb3 vdd vss vtref_mux2
 XM3_1 m2_2 m2_3 m3_1 ts3 tb3 vdd vss vtref_mux2
 XM4_0 m3_0 m3_1 vref ts4 tb4 vdd vss vtref_mux2
+.ends vtref_mux
+
+* REFERENCE
+.subckt vtref vdd vss vref trim0 trim1 trim2 trim3 trim4
+Xmirror a g s1 s2 s3 s7 t31 vcn vdd vtref_mirror
+Xnmos a g n1d n2d n3 vcn rn0 vss vtref_nmos
+Xpair g n1d n2d src2 vss vtref_pair
+Xres src2 n3 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21
++ t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 vss vtref_res
+Xrn rn0 vss vtref_rn
+Xstartup a vcn su vdd vss vtref_startup
+Xmux t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23
++ t24 t25 t26 t27 t28 t29 t30 t31 trim0 trim1 trim2 trim3 trim4 vref vdd vss vtref_mux
 .ends vtref

@@ -1,11 +1,16 @@
-# vtref central cells
+# vtref cells
 
-The pair (`vtref_pair`) and the resistor array (`vtref_res`) are drawn by the Magic Tcl generators in `mag/` from the same sizes that type out the schematic. `gurvtr netlist` writes them to `build/gurvtr/sizes.tcl` beside the netlist, and `make layout` builds both cells from that file into `build/gds/`. At the sizes of `gurvtr size` (`netlist/sizing/sizes.json`) both cells are clean in one run of `signoff run signoff/vtref.toml --only drc,lvs,pex` after `make`; the first-schematic sizes (`tests/cases/sizes_first_schematic.json`) were signed off the same way before.
+Every group of the block is a cell of its own and a subcircuit of the netlist: the pair (`vtref_pair`), the resistor array (`vtref_res`), the PMOS mirror (`vtref_mirror`), the NMOS group beside the pair (`vtref_nmos`), the replica string (`vtref_rn`), the start-up (`vtref_startup`) and the tap mux with its trim inverters (`vtref_mux`). Each is drawn by a Magic Tcl generator in `mag/` from the same sizes that type out the schematic, and the top cell `vtref` only places and wires them. `gurvtr netlist` writes them to `build/gurvtr/sizes.tcl` beside the netlist, and `make layout` builds both cells from that file into `build/gds/`. At the sizes of `gurvtr size` (`netlist/sizing/sizes.json`) both cells are clean in one run of `signoff run signoff/vtref.toml --only drc,lvs,pex` after `make`; the first-schematic sizes (`tests/cases/sizes_first_schematic.json`) were signed off the same way before.
 
 | cell | sizes | drawn as | area (um2) | wiring (fF) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
 | vtref_pair | sized | 8 by 8 units of W 2 um, L 1 um, N1 at four places mirrored about the centre, p-tap ring | 868.7 | 201.5 | pass | 64 devices, 5 ports | pass |
 | vtref_res | sized | 2 rows of 36 units at 1.5 um pitch, each column two units of one chain in series, R1 12 units, R2 25 units below t0, a dummy column at each end, p-tap ring, ports on metal3 at the top edge | 2066.6 | 250.3 | pass | 72 devices, 35 ports | pass |
+| vtref_mirror | sized | P1 to P3 and P7 in a 4 by 7 common-centroid array with a dummy at both ends of every row, the cascodes P4 to P6 and P8 in two mirrored halves beside it, one n-well in an n-tap ring with tap strips beside the array | 5000.8 | 1559.2 | pass | 26 devices, 9 ports | pass |
+| vtref_nmos | sized | one row N4a, N4, N3, N4, N5 in a p-tap ring, N3's neighbours mirrored, nets out on metal3 trunks | 331.3 | 50.1 | pass | 8 devices, 8 ports | pass |
+| vtref_rn | sized | 16 straight units of l 61.2 um at 1.5 um pitch with a dummy at each end, p-tap ring | 2077.8 | 16.6 | pass | 18 devices, 2 ports | pass |
+| vtref_startup | sized | P10's three units stacked in an n-well with an n-tap ring, N8 over N9 in a p-tap ring, one outer p-tap ring | 117.8 | 21.8 | pass | 5 devices, 5 ports | pass |
+| vtref_mux | sized | 62 transmission gates and 10 inverters, flat, level 0 in one row at the tap pitch and levels 1 to 4 in a second, each row with a p-tap ring and its PMOS in an n-well with an n-tap ring | 2308.1 | 557.4 | pass | 144 devices, 40 ports | pass |
 | vtref_pair | first | 8 by 8 units of W 2 um, L 4 um, N1 at the inner (1,1), (1,4), (4,1), (4,4), p-tap ring | 1599.5 | 317.6 | pass | 64 devices, 5 ports | pass |
 | vtref_res | first | 2 rows of 51 units at 1.5 um pitch, R1 18 units, R2 49 units below t0 | 2799.8 | 301.9 | pass | 102 devices, 35 ports | pass |
 
@@ -27,6 +32,10 @@ The generators read these sizes and nothing else. `gurvtr netlist` refuses a siz
 | r2_base_units | resistor | odd, 25 to 59 (R2 units from n3 up to t0) |
 | r2_step_units, taps | resistor | exactly 1 unit between taps, 32 taps |
 | nominal_code | centroid check | 0 to 31 |
+| mirror_units, mirror_l, cascode_l | mirror | mirror_units even, both lengths 1 um or more |
+| n3, n4, n4a and n5 widths and lengths | NMOS group | multiples of 0.01 um |
+| rn_l | replica string | 0.51 um or more |
+| p10, n8 and n9 widths and lengths | start-up | multiples of 0.01 um, and p10_l 0.52 um or more when p10_stack is above 1 |
 
 ## Pair
 
@@ -161,6 +170,42 @@ Ports leave the top edge on metal3 at 1.5 um pitch, in the order of their nodes 
 | 36.75 to 47.25 | t0, t1, t2, t3, t4, t9, t10, t11 |
 | 48.75 to 60.75 | t12, t17, t18, t19, t20, t25, t26, t27, t28 |
 
+## PMOS mirror
+
+P1, P2, P3 (four units each) and P7 take the two middle columns of a 4 by 7 array of W 2 um, L 20 um places, with a dummy (gate, source and drain on vdd) at both ends of every row. Each of P1 to P3 holds two pairs of units mirrored through the array centre, and P7 shares the centre row with one more dummy:
+
+| row | places |
+|---|---|
+| 0 | D P2 P3 D |
+| 1 | D P3 P1 D |
+| 2 | D P1 P2 D |
+| 3 | D P7 D D |
+| 4 | D P2 P1 D |
+| 5 | D P1 P3 D |
+| 6 | D P3 P2 D |
+
+The cascodes (W 32 um, L 2 um) stand in two halves of seven columns on either side, mirrored about the cell centre, P4, P5, P6 twice from the inside out and P8 outermost on one side against a dummy on the other. Everything sits in one n-well inside an n-tap ring on vdd, with a full-height tap strip on each side of the array, which keeps every diffusion within about 12.1 um of a tap. Without the strip segments above and below the array Magic reports 18 LU.3 errors, so the rule binds here. Every array row carries the six metal2 tracks vdd, s1, s2, a, s3 and s7 across the whole cell, and g, t31 and vcn run in bands above and below. Ports are labelled on metal2 at the left edge.
+
+`mag/mirror_centroids.py` reads the built GDS and fails when the gate centroids of P1, P2 and P3 lie more than one unit pitch apart. At the sized mirror (pitch 3.5 um) all three fall at the array centre, 0.000 um apart, and P7 at x = -10.5 um, half a column off because the grid has an even count of places. The 1.56 pF of wiring is mostly n-well to substrate on vdd (567 fF) and the row tracks that run the full 132 um width (a to s3 123 fF, a to s2 117 fF). It has not been simulated.
+
+## NMOS group
+
+N4a, two N4 units, both N3 units, the other two N4 units and N5 stand in one row inside a p-tap ring, each with its gate contact on top and source and drain down to eight metal2 tracks that run under every unit. Units right of N3's centre have drain and source swapped, so the two N3 units see mirror images. The seven signal nets leave on metal3 trunks right of the ring, labelled at the top of each trunk, and the diode connections of N3 and N5 are made at the trunks. The generator stops when a diffusion lies more than 14.5 um from a ring contact; there are no tap strips.
+
+## Replica string
+
+RN's 16 units of l 61.2 um stand straight at 1.5 um pitch with a dummy at each end, every head with the same metal1 stub and a via onto one metal2 track a side. Links alternate between top and bottom, and no metal lies over or beside a body. rn0 rises on metal3 to the top edge, and the string's last head and both dummies tie to the ring.
+
+## Start-up
+
+P10's units are repeated instances of one kit pfet stacked upwards, gate contacts on top, linked in series by short metal1 bars that alternate right and left, with a metal1 spine on the gates. The stack has its own n-well and n-tap ring on vdd. N8 and N9 stand on one centre line with their sources strapped to a p-tap ring, and an outer p-tap ring on vss holds both groups, so the n-well stays off the bounding box. a, vcn and su run on metal2 over the rings and are labelled at the right edge; vdd and vss are metal1 labels on their rings, so the top cell must come down onto them with a via. Sizes that the generator refuses (a stacked P10 shorter than 0.52 um, sizes off the 0.01 um grid) are refused by `gurvtr netlist` as well. About 110 other size sets were built and signed off by hand with `--only drc,lvs,pex`, all clean after three generator faults found that way were mended.
+
+## Tap mux
+
+The 32 inputs enter on metal3 at the bottom edge at 1.5 um pitch, in the order in which the resistor array's taps leave its top edge, so the top cell joins them with straight wires. Both generators source the placement and chain order from `mag/vtref_taps.tcl`, and `tests/test_cells_mux.py` builds both cells at three array sizes and checks that the input labels run in the tap labels' order at the same x to the nanometre. Moving the order into that file left the resistor array's GDS unchanged once Magic's date stamps are zeroed, at the current sizes and at 21 other pairs of R1 and base.
+
+Level 0 stands in one row, one transmission gate a column. Levels 1 to 4 share a second row, because each level's gates stand on different columns. Each level's inverter pair sits at the left end of its row and drives metal1 select tracks. The inputs reach the level-0 gates on metal2 tracks (17 at these sizes, because the array's order splits tap pairs such as t8 and t9 by 15 pitches), and each level's output runs on its own metal3 track. trim0 to trim4 are labelled on metal2 at the left, vdd and vss on metal2 trunks at the right, and vref on the top metal3 track. The cell is about three times the plan's estimate for mux, inverters and start-up together, mostly the input channel and the inverters of the second row. The array's src2 and n3 ports leave its top edge under the mux, so the top cell must take them around it or over it on metal4.
+
 ## Building
 
 `mag/magic_build.sh GENERATOR OUTPUT` runs one generator and is what `make layout` calls for each cell, with the sizes file in `VTREF_SIZES` (`SIZES_TCL` in `mag/Makefile`, which the GDS files depend on). A generator without `VTREF_SIZES` stops with an error. The generator writes its GDS to the path in `GDS_OUT`. Magic exits 0 after most faults in a script and still writes a GDS, but it prints every fault on stderr. The build therefore fails on any line on stderr, as well as on a nonzero exit or a missing or empty GDS. Standard output (`CELL.magic.log`) and stderr (`CELL.magic.err`) are kept beside the GDS.
@@ -182,6 +227,9 @@ The tests are in `tests/test_layout.py`. They build `tests/cases/magic_*.tcl`, w
 ## Open points
 
 - The code-21 section is 0.471 um from R1's centroid at the first sizes, because 11 is an odd number of tap columns. Even codes are off by half a column in y (0.115 um at code 0).
-- The mux must take the taps in the order of the port table above, which holds for the first sizes only. Other sizes give another order, which can be read from the labels of that array's GDS.
+- P7 sits half a column off the mirror's centre, because the array has an even count of places, and the cascode halves have no dummies at their ends.
+- The mirror's 1.56 pF of wiring has not been simulated.
+- With more than two N3 units, the outer N3 units would see an N4 and the inner ones an N3, because the netlist has no N3-sized dummies.
+- The start-up's vdd and vss labels lie on ring metal1, so the top cell comes down onto them with a via, and the array's src2 and n3 leave its top edge under the mux.
 - The units beside a tap strip of the pair see a different neighbour than the others, and no simulation has yet weighed that.
 - The top cell must label on drawn metal every net that the box bench reads: t0 to t31, src2 and n3, besides the ports. Without those labels the bench finds no tap in the extracted netlist and its run is void.
