@@ -90,15 +90,16 @@ The box bench of sign-off (`benches/box.py`, decks `box.sp` and `box_confirm.sp`
 
 ## Mismatch
 
-The mc bench (`benches/mc.sp`) is the operating point of the dc bench at the nominal code, 27 C and 1.4 V, with the same tests of the running state, printing vref. Sign-off runs it at tt with the kit's mismatch switched on and 40 fixed seeds, untrimmed. On the sized schematic the 40 samples give vref from 0.6605 to 0.6976 V, a mean of 0.6808 V and a sigma of 7.95 mV, so sigma/mean is 1.17 % against the 2 % row.
+The mc bench (`benches/mc.sp`) is the operating point of the dc bench at the nominal code, 27 C and 1.4 V, with the same tests of the running state, printing vref. Sign-off runs it at tt with the kit's mismatch switched on and 40 fixed seeds, untrimmed. On the sized schematic, grouped into its seven cells, the 40 samples give vref from 0.6604 to 0.7088 V, a mean of 0.6820 V and a sigma of 9.82 mV, so sigma/mean is 1.44 % against the 2 % row.
 
 | source | sigma/mean |
 |---|---|
 | `gurvtr size` prediction (Pelgrom pair coefficients and the core deck's offset slopes) | 1.32 % |
-| mc bench in sign-off, 40 seeds | 1.17 % |
+| mc bench in sign-off, 40 seeds, flat schematic | 1.17 % |
+| mc bench in sign-off, 40 seeds, schematic in cells | 1.44 % |
 | `benches/study/mc_op.sh`, 40 copies at tt_mm, seeds 20261225 to 20261229 | 1.42 % |
 
-The prediction lies between the two Monte Carlo runs, 13 % above the bench and 7 % below the study. A sigma estimated from 40 samples carries a standard error of about 11 %, so the two runs of the same block part by about 1.4 standard errors of their difference, and the prediction agrees with either within that scatter. The prediction's own bias is low, because the extracted nfet Pelgrom coefficient is 8 % below the kit's (`doc/sizing.md`, Hand checks), and it leaves out the mismatch of N4, N4a and the cascodes.
+The two sign-off runs hold the same devices and seeds. Grouping the block into cells changed the order in which ngspice expands the devices, and so which random draw each device takes, and the estimate moved from 1.17 to 1.44 %. A sigma estimated from 40 samples carries a standard error of about 11 %, so that move is about 1.3 standard errors of a difference, and the prediction of 1.32 % lies within the scatter of all three Monte Carlo runs. The prediction's own bias is low, because the extracted nfet Pelgrom coefficient is 8 % below the kit's (`doc/sizing.md`, Hand checks), and it leaves out the mismatch of N4, N4a and the cascodes.
 
 ## Supply rejection
 
