@@ -1,6 +1,6 @@
 # vtref cells
 
-Every group of the block is a cell of its own and a subcircuit of the netlist: the pair (`vtref_pair`), the resistor array (`vtref_res`), the PMOS mirror (`vtref_mirror`), the NMOS group beside the pair (`vtref_nmos`), the replica string (`vtref_rn`), the start-up (`vtref_startup`) and the tap mux with its trim inverters (`vtref_mux`). Each is drawn by a Magic Tcl generator in `mag/` from the same sizes that type out the schematic, and the top cell `vtref` only places and wires them. `gurvtr netlist` writes them to `build/gurvtr/sizes.tcl` beside the netlist, and `make layout` builds both cells from that file into `build/gds/`. At the sizes of `gurvtr size` (`netlist/sizing/sizes.json`) both cells are clean in one run of `signoff run signoff/vtref.toml --only drc,lvs,pex` after `make`; the first-schematic sizes (`tests/cases/sizes_first_schematic.json`) were signed off the same way before.
+Every group of the block is a cell of its own and a subcircuit of the netlist: the pair (`vtref_pair`), the resistor array (`vtref_res`), the PMOS mirror (`vtref_mirror`), the NMOS group beside the pair (`vtref_nmos`), the replica string (`vtref_rn`), the start-up (`vtref_startup`) and the tap mux with its trim inverters (`vtref_mux`). Each is drawn by a Magic Tcl generator in `mag/` from the same sizes that type out the schematic, so the top cell `vtref`, not drawn yet, will only place and wire them. `gurvtr netlist` writes them to `build/gurvtr/sizes.tcl` beside the netlist, and `make layout` builds every cell from that file into `build/gds/`. At the sizes of `gurvtr size` (`netlist/sizing/sizes.json`) every cell is clean in one run of `signoff run signoff/vtref.toml --only drc,lvs,pex` after `make`, which gives the figures of the first seven rows below (the lvs column counts the devices that LVS matches, dummies dropped). The pair and the array were signed off the same way at the first-schematic sizes (`tests/cases/sizes_first_schematic.json`).
 
 | cell | sizes | drawn as | area (um2) | wiring (fF) | drc | lvs | pex |
 |---|---|---|---|---|---|---|---|
