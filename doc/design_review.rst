@@ -12,7 +12,8 @@ second review of the plan and the specification. Rows 12 to 15 were found while 
 schematic was drawn and simulated. Rows 16 to 23 are the findings of the review of
 the first schematic, the two cells and the extraction (the plan's design review,
 second round, findings 16 to 23). Row 24 was found by the supply-rejection bench on the
-sized schematic.
+sized schematic. Rows 25 to 30 are the findings of the review of the curvature
+correction, which got only the request, the plan and the curvature note.
 
 Figures of the planning deck (rows 1, 2 and 6) come from the plan's prototype decks
 and its design review. Those decks hold ideal sources and are not in this
@@ -345,6 +346,73 @@ command that made it.
      - Not fixed yet. The top of R2 is set by the 32 taps above N3, so the room
        must come from the PMOS stack: a shorter or wider P1 to P3 or larger
        cascodes, judged by P6's drain voltage at 125 C and 1.2 V in the search.
-       The curvature issue holds the rejection to 45 dB at every corner.
+       The review of the curvature correction found the sized block at 36.15 dB
+       at the kit's fs section with nominal resistors, 125 C, 1.2 V, a
+       crossing that the limits file's corners do not hold (fs_hot has res
+       high), so the block misses the 40 dB row there.
      - The psrr bench in ``signoff run`` (fs_hot, 125 C, 1.2 V);
-       ``vtref:spec:psrr_1khz*``.
+       ``vtref:spec:psrr_1khz*``; the review's deck at fs, res nominal (not
+       committed).
+   * - 25
+     - The curvature correction at fs with nominal resistors, 125 C, 1.2 V:
+       37.33 dB of supply rejection at 1 kHz as simulated and 31.35 dB with the
+       drift, against 45.21 dB for the changed core alone. The correction
+       raises vref from 0.727 to 0.784 V and takes P6's margin over 4 kT/q from
+       +20 to -41 mV (review of the correction, second review round).
+     - The binding 40 dB row would fail with the correction built in.
+     - The correction is left out of the block (curvature note, section
+       Decision). Any later attempt must give P6 at least 4 kT/q at 125 C,
+       1.2 V at fs with res nominal and low, by biasing P6's gate below node
+       a or re-splitting the voltage of P3 and P6.
+     - Review deck at fs, res nominal, 125 C, 1.2 V (not committed);
+       ``doc/curvature.md``.
+   * - 26
+     - A DC sweep of temperature on the corrected netlist at sf, res low, 1.4 V,
+       code 24, reached vref = -0.490 V at 125 C after ten failed gmin steps,
+       and took about ten times the CPU of the sized block's sweep.
+     - A box sweep of that netlist could read a non-physical point, and the
+       sweep does not fit the bench's time budget.
+     - Not built. The box bench already refuses any point where V(R1), the
+       ladder current, a tap's order or a tap's range is not the running
+       reference, so such a sweep fails rather than passing. The corrected
+       netlist's box figures in the simulated column come from sweeps that
+       passed those tests.
+     - ``tests/test_box.py`` (running-state tests, dead reference);
+       review deck at sf, res low (not committed).
+   * - 27
+     - Headroom of the correction at 125 C, 1.2 V: P6 at -41 mV over 4 kT/q
+       (fs, res nominal), -0.4 mV (ss, res high), -15 to -30 mV with the drift;
+       PG2 at -48 mV (tt), -110 mV (ff, res low) and -126 mV (fs, res nominal).
+       The study note had claimed 11.8 mV for every core device and 92 mV for
+       every generator device.
+     - The note's headroom claim was false for P6 and PG2.
+     - The correction is left out of the block. The curvature note carries
+       the review's figures beside its own.
+     - Review decks at 125 C, 1.2 V (not committed).
+   * - 28
+     - Mismatch of the corrected block at tt_mm, 27 C, 1.4 V, code 24, 40
+       samples with drift resistors: sigma/mean 1.69 % (95 % interval 1.39 to
+       2.17 %), against 1.54 % in the note. The changed core without the
+       correction gives 2.31 % on the same seeds, so the halved pair is the
+       cost, and that core alone would fail the 2 % row.
+     - The 1.5 % target is missed and the 2 % row is thin.
+     - The correction and its changed core are left out; a later attempt must
+       keep the pair's area.
+     - Review Monte Carlo, seeds 1 to 5, 8 copies a run (not committed).
+   * - 29
+     - A kick of 50 nA for 1 us into x at ss, res high, -40 C, 1.2 V: the loop
+       is stable but slew-limited, and vref dips 9.7 mV (1.3 %) for about
+       15 us. A dead start on the 10 us ramp at the same point overshoots to
+       0.871 V, 14.5 % above its final value, with 4.8 uA of supply current.
+     - Low for this block; it matters for the next release's buffer.
+     - The correction is left out. A later attempt should raise the feed into
+       xd or trim the compensation, and limit the copy's current while pg is
+       pulled low at start-up.
+     - Review kick and start-up decks (not committed).
+   * - 30
+     - The curvature note went to review with its start-up, kick, trim-range,
+       run and Monte Carlo box sections unfilled, and it counted 22 PMOS stacks
+       where the netlist has 23.
+     - Trivial.
+     - The sections were filled from the study's runs and the count mended.
+     - ``doc/curvature.md``.

@@ -49,7 +49,7 @@ A layout build fails when Magic writes anything on stderr, which is where it rep
 
 `gurvtr headroom` runs the dc bench on the schematic at every corner of the limits file, at -40, 27 and 125 C and at 1.2 and 1.6 V. It prints the margin over 4 kT/q of N1, N2, N4, N4a, N5 and P8 and the mirror ratios I1/I2 and I3/I2, and exits with status 1 when a margin is below zero or a mirror ratio moves by more than 0.3 % between the supply ends. `--schematic PATH` judges another netlist.
 
-The studies in `benches/study/` run outside CI, each run in its own folder under `build/study/` with one ngspice thread and a limit in CPU seconds: `tap_box.sh` gives the box of every trim code at each kit section, `startup_cases.sh` starts the schematic from dead nodes and from supply ramps, `mc_op.sh` gives the untrimmed mismatch of the nominal code at tt from 40 copies, `model_check.py` holds the core deck of `gurvtr size` against the whole block, and `drift_box.py` runs the box bench on the built netlist with the kit's stated resistor drift applied to every unit, against the silicon column of the trim table.
+The studies in `benches/study/` run outside CI, each run in its own folder under `build/study/` with one ngspice thread and a limit in CPU seconds: `tap_box.sh` gives the box of every trim code at each kit section, `startup_cases.sh` starts the schematic from dead nodes and from supply ramps, `mc_op.sh` gives the untrimmed mismatch of the nominal code at tt from 40 copies, `model_check.py` holds the core deck of `gurvtr size` against the whole block, and `drift_box.py` runs the box bench on the built netlist with the kit's stated resistor drift applied to every unit, against the silicon column of the trim table. `curvature/` holds the study of a curvature correction (`doc/curvature.md`), which is left out of the block: `variant.py` writes the corrected netlist, and `run_study.sh NETLIST NAME` runs its box, supply, loop and mismatch steps.
 
 Simulations run ngspice in batch mode with one thread, each in its own folder under `build/ngspice/`. A run is limited in CPU seconds rather than wall time, so a loaded machine does not cause false time-outs. A run that reaches its limit raises an error, as does any ngspice error line or a requested value that is missing or not a number.
 
