@@ -134,9 +134,9 @@ The halved currents and the halved pair make the box worse than the sized schema
 | sf_cold | 1.447, 1.823 | 1.458, 1.856 | 47.29, 43.36 | 47.80, 45.81 |
 | fs_hot | 1.071, 1.396 | 1.163, 1.531 | 40.04, 32.34 | 39.91, 34.56 |
 
-Every maximum of the supply current lies at 125 C and 1.6 V, and every minimum of the PSRR at 125 C and 1.2 V, in both designs and both columns. The changed core alone draws 0.747 uA at most as simulated (ff_hot, 125 C, 1.6 V), so the correction costs 0.74 uA there, half of the budget.
+Every maximum of the supply current lies at 125 C and 1.6 V, and every minimum of the PSRR at 125 C and 1.2 V, in both designs and both columns. The changed core alone draws 0.747 uA at most as simulated (ff_hot, 125 C, 1.6 V, with sf_cold at 1.6 V, 125 C missing from its run), so the correction costs 0.74 uA there, half of the budget.
 
-The PSRR at 125 C and 1.2 V is set by P6's drain-source voltage. At fs_hot there P6 keeps 105 mV in the sized schematic, 173 mV in the changed core and 112 mV in the corrected block. The halved currents and the shorter stretch of ladder above the nominal code (6 or 7 codes instead of 11) give P6 about 70 mV more, and the correction takes 60 mV of it back, because it raises the output from 0.718 to 0.775 V. Against the changed core alone the correction costs 6.3 dB (46.18 to 39.91 dB), and against the sized schematic the rejection is nearly unchanged. With the drift the currents at 125 C are 1.3 times higher, P6 keeps 72 mV (sized) and 83 mV (corrected), and every corner loses 2 to 8 dB.
+The PSRR at 125 C and 1.2 V is set by P6's drain-source voltage. At fs_hot there P6 keeps 105 mV in the sized schematic, 173 mV in the changed core and 112 mV in the corrected block. The halved currents and the shorter stretch of ladder above the nominal code (6 or 7 codes instead of 11) give P6 about 70 mV more, and the correction takes 60 mV of it back, because it raises the output from 0.718 to 0.775 V. Against the changed core alone the correction costs 6.3 dB (46.18 to 39.91 dB). Against the sized schematic the rejection is nearly unchanged, but at 39.91 dB it falls under the 40 dB row of the limits file, which the sized schematic meets by 0.04 dB. With the drift the currents at 125 C are 1.3 times higher, P6 keeps 72 mV (sized) and 83 mV (corrected), and every corner loses 2 to 8 dB.
 
 Every device of the core that must stay saturated keeps at least 11.8 mV over 4 kT/q at the 30 points in both columns (N1, ss_cold, -40 C, 1.2 V, with drift), and every device of the generator at least 92 mV (PK1, the lower device of the copy, ss_cold, -40 C, 1.2 V). These margins leave out P6 and PG2. The review found P6 at -41 mV over 4 kT/q at fs with nominal resistors, 125 C, 1.2 V, and PG2 down to -126 mV there, and the corrected block at 37.33 dB of supply rejection at that point (design review, rows 25 and 27).
 
@@ -149,9 +149,9 @@ Every device of the core that must stay saturated keeps at least 11.8 mV over 4 
 | sized | 1.421 % | 1.391 % | 0.6817 |
 | corrected | 1.541 % | 1.572 % | 0.7400 |
 
-The correction adds NS against N1, the PG reference against the PX and PK stacks, and Rx against R1, and the halved pair has half the gate area of the sized one. The sigma rises by 0.12 % as simulated and is over the 1.5 % target in both columns. The changed core without the correction has no Monte Carlo of its own in this study. The review gave 2.31 % for it on its own seeds (design review, row 28).
+The correction adds NS against N1, the PG reference against the PX and PK stacks, and Rx against R1, and the halved pair has half the gate area of the sized one. The sigma rises by 0.12 % as simulated and is over the 1.5 % target in both columns. The changed core without the correction gives 2.065 % on the same seeds (`mc.py`, folder `build/study/curvature/core/mc`, as simulated), and the review gave 2.31 % on its own seeds (design review, row 28). The halved pair is therefore the cost, and the injection lowers the output's sensitivity to it, because most of N3's current is then Ix, which the pair's offset does not move.
 
-`mc_box.py` sweeps every tap of the same 40 samples (same seeds, 1 C steps, 1.2, 1.4 and 1.6 V) and takes each sample's code of least box. The same sweep of the sized block's samples had not finished when this note was closed, so only the corrected block is given.
+`mc_box.py` sweeps every tap of the same 40 samples (same seeds, 1 C steps, 1.2, 1.4 and 1.6 V) and takes each sample's code of least box. In the sized schematic the code of least box spreads from 18 to 21 (sigma 0.61 codes) as simulated and from 10 to 11 (0.51 codes) with the drift, with a box at the own code of 1.021 % on average and 1.068 % at most as simulated, 1.325 % and 1.376 % with the drift (folder `build/study/curvature/base/mc_box`).
 
 | corrected block | best code of the samples | box at the own best code, mean and largest |
 |---|---|---|
@@ -174,7 +174,17 @@ Mismatch moves the code of least box by less than half a code a sigma, because t
 
 The core loop's gain peaks at DC in both designs. The correction loop is stable at all 30 points, with its least margin at -40 C at every corner.
 
-The kicks of the corrected block at every corner had not finished when this note was closed. The review kicked x at ss with high resistors, -40 C, 1.2 V and found the loop stable but slew-limited, with vref dipping 9.7 mV (1.3 %) for about 15 us (design review, row 29).
+The kicks (`loop.py`, 300 us of transient, peak-to-peak swing in 25 us windows):
+
+| corner | sized: vref in the kick window, and in the next | corrected: vref in the kick window into node a, then at 45 to 70 us, then at 275 to 300 us | corrected: x in the kick window into x, then at 125 to 150, 200 to 225 and 275 to 300 us | corrected: vref at 300 us against the operating point |
+|---|---|---|---|---|
+| tt | 6.02 mV, under 0.1 uV | 5.56, 0.188, 0.054 mV | 155.8, 1.757, 1.082, 0.668 mV | -0.004 mV |
+| ss_cold | 5.97 mV, 0.1 uV | 6.03, 0.225, 0.055 mV | 176.8, 1.915, 1.313, 0.903 mV | +0.421 mV |
+| ff_hot | 5.59 mV, under 0.1 uV | 5.21, 0.149, 0.042 mV | 132.6, 1.363, 0.695, 0.355 mV | +0.062 mV |
+| sf_cold | 3.54 mV, 2.2 uV | 5.15, 0.230, 0.046 mV | 133.0, 1.907, 1.130, 0.673 mV | +0.243 mV |
+| fs_hot | 5.89 mV, under 0.1 uV | 5.40, 0.079, 0.056 mV | 177.3, 1.381, 0.848, 0.520 mV | +0.329 mV |
+
+The sized core settles within one window. In the corrected block every swing falls by 12 to 20 % from one window to the next without ringing, a slow exponential tail with a time constant of 110 to 200 us, which is the dominant pole at xd with the compensation capacitors. The loop does not oscillate at any corner, but after a disturbance the output keeps up to 0.42 mV (0.06 %) of error for hundreds of microseconds. The review kicked x at ss with high resistors, -40 C, 1.2 V and found the loop stable but slew-limited, with vref dipping 9.7 mV (1.3 %) for about 15 us (design review, row 29).
 
 ### Start-up
 
@@ -186,7 +196,7 @@ The kicks of the corrected block at every corner had not finished when this note
 | 10 us ramp, from the start of the ramp | 20 | 19 | 30.8 to 60.1 | sf, -40 C, 1.2 V |
 | 10 ms ramp, from the start of the ramp | 4 | 4 | 6,290 to 7,930 | sf, -40 C, 1.2 V |
 
-During the hold the output stays at 0.342 V or less (fs, -40 C, 1.6 V), under half its final value. The 10 us ramp at ff, -40 C, 1.6 V ended more than 1 % from its final value. A rerun of that case was under way when this note was closed, so the case stays open.
+During the hold the output stays at 0.342 V or less (fs, -40 C, 1.6 V), under half its final value. The 10 us ramp at ff, -40 C, 1.6 V gave no result, because the operating point that sets its final value landed off the running reference and the deck stopped before the transient. Rerun with one more node set near the -40 C state, or with gmin at 1e-13, the same case settles in 45.3 us (folder `build/study/curvature/corrected/startup_rerun`). The start-up itself is sound there, but the case as the script runs it has no result.
 
 The start-up is slower than the first schematic's (10 to 15 us from release, 19 to 43 us on the 10 us ramp, schematic note, section Start-up), because node a now carries 25 more gates (23 cascode units and the two first-stage units of the sense feed), but it stays well inside the 200 us of the startup_time row. The sized netlist itself has not been run through these cases.
 
@@ -218,7 +228,7 @@ The range must hold every best code of both columns, widened on each side by thr
 | sized | 9.69 | 1.74 | 8 codes | units 35 to 45 | 25 holds units 27 to 53 |
 | corrected | 11.41 (11.53 with drift) | 2.03 (2.05) | 9 codes | units 43 to 54 | 32 to 34 needed |
 
-At 1.6 codes a sigma, the figure of the sizing, the reach is 7 codes, and a base of 30 holds the corrected block's optima from 36 to 61 units with the simulated optimum at tt and ss_cold exactly 7 codes under the top tap. Counted from the measured sigma the reach is 9 codes, and the range must start at 32 to 34 units (33 centred, ratios 2.75 to 5.33). A longer ladder above the nominal code costs P6's drain voltage. The supply rejection at a base of 33 had not been run to the end when this note was closed. The box does not depend on the base. The measured spread of the least-box code (section Mismatch) would need far less, so the reach depends on how parts are trimmed, to a target output or for least box.
+At 1.6 codes a sigma, the figure of the sizing, the reach is 7 codes, and a base of 30 holds the corrected block's optima from 36 to 61 units with the simulated optimum at tt and ss_cold exactly 7 codes under the top tap. Counted from the measured sigma the reach is 9 codes, and the range must start at 32 to 34 units (33 centred, ratios 2.75 to 5.33). A longer ladder above the nominal code costs P6's drain voltage. With the base at 33 the least PSRR as simulated is 37.22 dB at fs_hot, 125 C, 1.2 V, and 30.91 dB with the drift (`points.py`, folder `build/study/curvature/corrected_b33`), against 39.91 and 34.56 dB at a base of 30. The box does not depend on the base. The measured spread of the least-box code (section Mismatch) would need far less, so the reach depends on how parts are trimmed, to a target output or for least box.
 
 ## Targets
 
@@ -229,8 +239,8 @@ At 1.6 codes a sigma, the figure of the sizing, the reach is 7 codes, and a base
 | supply current as simulated, at most 1.5 uA | 1.456 uA (ff_hot, 125 C, 1.6 V) | 1.487 uA (ff_hot, 125 C, 1.6 V) | yes, by 0.013 uA |
 | supply current with drift, at most 3 uA | 1.831 uA | 1.888 uA | yes |
 | sigma/mean at tt, at most 1.5 % | 1.421 % | 1.541 % simulated, 1.572 % with drift | no |
-| PSRR at 1 kHz, at least 45 dB at every corner | 40.04 dB (fs_hot, 125 C, 1.2 V) | 39.91 dB (fs_hot, 125 C, 1.2 V), 45.13 dB or more elsewhere | no, at fs_hot |
-| every start-up case settles | not run on the sized netlist in this study | 43 of 44 (ff, -40 C, 1.6 V, 10 us ramp, does not) | no |
+| PSRR at 1 kHz, at least 45 dB at every corner | 40.04 dB (fs_hot, 125 C, 1.2 V) | 39.91 dB (fs_hot, 125 C, 1.2 V), 45.13 dB or more elsewhere | no, at fs_hot, where it also misses the 40 dB row |
+| every start-up case settles | not run on the sized netlist in this study | 43 of 44 as the script runs them, the 44th (ff, -40 C, 1.6 V, 10 us ramp) in 45.3 us when its operating point is started nearer the -40 C state | no, as the script runs it |
 
 What limits each:
 
@@ -264,12 +274,15 @@ All runs used ngspice 45, one thread a run, at most two runs at a time on a mach
 | sized: box, points | `box_study.py`, `points.py` | `base/box`, `base/points` | 41 s, 44 s |
 | sized: loop gain, kicks | `loop.py` | `base/loop` | 122 s, 55 s |
 | sized: mismatch | `mc.py` | `base/mc` | 309 s |
-| changed core: box, points | `box_study.py`, `points.py` | `core` | 40 s, 50 s |
+| sized: tap sweeps of the samples | `mc_box.py` | `base/mc_box` | 686 s |
+| changed core: box, points, mismatch | `box_study.py`, `points.py`, `mc.py` | `core` | 40 s, 50 s, 171 s |
 | corrected: box, points | `box_study.py`, `points.py` | `corrected/box`, `corrected/points` | 112 s, 96 s |
-| corrected: loop gain, kicks | `loop.py` | `corrected/loop` | 651 s with a first set of kicks |
+| corrected: loop gain, kicks | `loop.py` | `corrected/loop` | 651 s with a first set of kicks, 348 s for the kicks of the table |
 | corrected: mismatch | `mc.py` | `corrected/mc` | 511 s |
 | corrected: tap sweeps of the samples | `mc_box.py` | `corrected/mc_box` | 1,514 s |
 | corrected: start-up, 44 cases | `startup.sh` | `corrected/startup` | 3,816 s |
+| corrected: rerun of one start-up case, two ways | ngspice on the case's deck | `corrected/startup_rerun` | 155 s |
+| corrected, base 33: points | `points.py` | `corrected_b33/points` | 95 s |
 
 ## Open points
 
@@ -277,4 +290,4 @@ All runs used ngspice 45, one thread a run, at most two runs at a time on a mach
 - The review of the correction found six faults (design review, rows 25 to 30), the worst the supply rejection of 37.3 dB at fs with nominal resistors, 125 C, 1.2 V. Its figures are from the schematic, and the 23 PMOS stacks and the gate capacitors add capacitance at node a and pg that a layout would add to.
 - The sizing search, `gurvtr trim` and the trim table know nothing of the correction, because it is left out. The core deck would need the generator to predict the codes of a corrected block.
 - The least phase margin of the correction loop is 42.7 degrees at ss_cold, -40 C, 1.2 V. The series resistor and the gate capacitors sit in one decade of each other in value, so their corner spread needs a check at the extracted netlist.
-- One point of the supply_current grid (fs_hot, 1.6 V, -40 C) landed on a non-physical operating point on the corrected netlist with the range based at 33 units; with the chosen base of 30 it converged. The direct operating point at -40 C remains fragile on the longer ladder.
+- The direct operating point of `points.py` lands off the running reference at single points of the longer ladder, which then give no result: sf_cold, 1.6 V, 125 C on the changed core (so its maximum current there is missing), and fs_hot, 1.6 V, -40 C on the base-33 netlist in an earlier run whose folder was replaced, which the later run of the same netlist did not repeat. The same happened to one start-up case (section Start-up).
