@@ -98,9 +98,27 @@ def check_output(text, label):
                 raise BenchError(f"{label}: ngspice output line {number} reports '{word}': {line.strip()}")
 
 
+# The kit's own ngspice settings, which sign-off's deck benches get too. Without the
+# compatibility mode ngbehavior=hsa the kit's devices simulate differently.
+KIT_SPINIT = Path("sky130A/libs.tech/ngspice/spinit")
+
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the kit's ngspice settings cannot be read")
+    path = Path(root) / KIT_SPINIT
+    if not path.is_file():
+        raise BenchError(f"{path} is missing; it holds the kit's ngspice settings")
+    settings = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("set ")]
+    if "set ngbehavior=hsa" not in settings:
+        raise BenchError(f"{path} does not set ngbehavior=hsa")
+    return "\n".join(["set num_threads=1"] + settings) + "\n"
+
+
 def run_ngspice(folder, deck, label, bench, cpu_seconds):
     folder = Path(folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(spiceinit())
     started = time.monotonic()
     try:
         result = subprocess.run(

@@ -473,7 +473,7 @@ def test_ngspice_exit_status(tmp_path):
     (tmp_path / "quit.sp").write_text("* exits with status 1\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nquit 1\n.endc\n.end\n")
     with pytest.raises(box.BoxError, match="status 1"):
         box.run_ngspice(tmp_path, "quit.sp", "quit")
-    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / ".spiceinit").read_text() == box.bench_common.spiceinit()
 
 
 def test_ngspice_out_of_cpu_time(tmp_path, monkeypatch):

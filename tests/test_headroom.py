@@ -227,7 +227,7 @@ def test_dc_bench_ends_on_the_running_state_from_a_short_node_set(tmp_path):
 
 
 def test_every_deck_solves_again_alike():
-    decks = [ROOT / "benches" / name for name in ("dc.sp", "psrr.sp", "mc.sp", "startup.sp")]
+    decks = [ROOT / "benches" / name for name in ("dc.sp", "psrr.sp", "mc.sp", "startup.sp", "restart_op.sp")]
     blocks = []
     for deck in decks:
         text = deck.read_text()

@@ -441,7 +441,7 @@ def test_bench_on_the_schematic(tmp_path, command_bench, figures_of):
     assert abs(figures["end_v"] - figures["final_v"]) <= 0.01 * figures["final_v"]
     assert "dead start and the 10 ms ramp are skipped" in result.stderr
     assert "ramp10u run of ngspice took" in result.stderr
-    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (tmp_path / "run" / ".spiceinit").read_text() == startup.bench_common.spiceinit()
 
 
 def test_bench_refuses_a_reference_that_does_not_run(tmp_path, command_bench):

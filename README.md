@@ -16,7 +16,7 @@ gurvtr sizes a trimmable threshold-voltage reference on sky130A and carries one 
 | `netlist/schematic/` | `vtref.spice`, the schematic with its seven cells, typed out by `gurvtr netlist` from the sizes and committed as a hand-over view |
 | `netlist/sizing/` | `sizes.json`, the sizes that `gurvtr size` writes, `trim_table.csv`, the trim table that `gurvtr trim` writes, and `search.csv`, the record of every candidate of the sizing search, all committed |
 | `mag/` | Magic Tcl generators of the seven cells of the block (pair, resistor array, PMOS mirror, NMOS group, replica string, start-up, tap mux, with the tap order that the array and the mux share in `vtref_taps.tcl`) and of the top cell `vtref.tcl`, which places and wires them from the cells' labelled metal that `cell_ports.py` reads out, all run by `make layout` through `magic_build.sh` into `build/gds/`; `pair_centroids.py`, `mirror_centroids.py` and `res_centroids.py`, which read centroids back from the built GDS; `top_labels.py` and `supply_rings.py`, which check the top cell's labels and the metal joining every tap to its supply |
-| `benches/` | sign-off benches (the decks `dc.sp`, `mc.sp` and `psrr.sp`, the command benches `box.py` with `box_point.sp`, and `startup.py` with `startup.sp` and `startup_dead.sp`, and their shared helpers `bench_common.py`), the running-state node set that every bench and study reads (`running_state.spice`), and studies run outside CI (`study/`) |
+| `benches/` | sign-off benches (the decks `dc.sp`, `mc.sp` and `psrr.sp`, the command benches `box.py` with `box_point.sp`, `startup.py` with `startup.sp` and `startup_dead.sp`, and `restart.py` with `restart_op.sp` and `restart.sp`, and their shared helpers `bench_common.py`), the running-state node set that every bench and study reads (`running_state.spice`), and studies run outside CI (`study/`) |
 | `signoff/` | sign-off configuration, the locked limits and the open items (`pending`) |
 | `gurvtr/` | the Python package |
 | `tests/` | pytest files, our own inputs in `cases/`, files from elsewhere in `fixtures/`, and the patches of the planted faults in `faults/` |
