@@ -23,15 +23,13 @@ Cload vref 0 1p
 .ic v(xdut.a)=0.59 v(xdut.g)=0.59 v(xdut.vcn)=0.29 v(xdut.su)=0
 + v(xdut.s1)={vdd-0.13} v(xdut.s2)={vdd-0.13} v(xdut.s3)={vdd-0.13} v(xdut.s7)={vdd-0.13}
 
-* A first Newton run on this solution overflowed the string's voltage term at
-* some seeds, and gmin stepping solved it, so the first run is skipped.
 .control
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
-option noopiter
+@START@
 tran @STEP@ @STOP@ 0 @MAX_STEP@
-wrdata @CASE@_wave.txt v(vref) v(vdd) v(xdut.src2)
+wrdata @CASE@_wave.txt v(vref) v(vdd) v(xdut.src2) v(xdut.a) v(xdut.n2d) v(xdut.n3) v(xdut.t31)
 
 * TAPS AT THE END
 let last = length(time) - 1

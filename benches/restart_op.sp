@@ -22,6 +22,7 @@ Cload vref 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
+@START@
 op
 
 * SOLVERS

@@ -91,8 +91,8 @@ def read_op(path):
     return {name: columns[name][0] for name in OP_NAMES}
 
 
-def read_waveform(path, stop_s):
-    columns = bench_common.read_wrdata(path, "time", WAVE_NAMES, "time")
+def read_waveform(path, stop_s, names=WAVE_NAMES):
+    columns = bench_common.read_wrdata(path, "time", names, "time")
     time = columns["time"]
     if len(time) < 2:
         raise StartupError(f"{path} holds {len(time)} points, too few for a transient")

@@ -16,7 +16,10 @@ sized schematic. Rows 25 to 30 are the findings of the review of the curvature
 correction, which got only the request, the plan and the curvature note. Rows 31
 to 34 are the findings of the review of the grouping into seven cells and of the
 top-cell floorplan, which got only the request and a plan of the cells, the
-floorplan and the wiring. Rows 35 and 36 were found on the extracted block.
+floorplan and the wiring. Rows 35 to 37 were found on the extracted block. Rows 38
+to 43 are the findings of the review of the start-up bypass N10 and the restart
+bench, which got only the request, the plan and a plan of the change with its
+netlist, and ran its own decks on the schematic.
 
 Figures of the planning deck (rows 1, 2 and 6) come from the plan's prototype decks
 and its design review. Those decks hold ideal sources and are not in this
@@ -497,3 +500,79 @@ command that made it.
      - ``tests/test_box.py`` (solvers, parts and the count limit),
        ``tests/test_headroom.py`` (one solver block in every deck); every
        bench's own running-state test.
+   * - 37
+     - A supply dip left vcn at 0.3 V, N4a starved and g at vdd, and seeds
+       stayed off (ss, sf, -40 C, 1.2 V).
+     - Part dead after a dip.
+     - N10 bypasses N4 while g is high.
+     - Row restart_after_dip; fault bypass_deleted.
+   * - 38
+     - The restart bench starts from a fixed state instead of running the dip.
+       On a copy with N10's gate on vss (the same mismatch draws) and the
+       xhigh_po voltage term switched off, that state failed none of 40 seeds
+       at ss_cold (slowest 145.9 us), where the dip itself failed 11 of 40. At
+       sf_cold it failed 24 of 40 (the review's decks).
+     - The row may not show the fault at one corner.
+     - The dip is not run, because the kit's voltage term, as it stands, sends
+       the string to a non-physical state on the way down. The fault
+       bypass_deleted removes N10 and must fail the row on the extracted block.
+       It does: 10 of 40 seeds over 200 us at ss_cold (2 off at 300 us), 36 of
+       40 at sf_cold (28 off), none at tt (22.3 to 38.9 us), in the sign-off run
+       of doc/vtref_layout.md.
+     - Fault ``bypass_deleted``; ``restart_after_dip``.
+   * - 39
+     - With one operating point from the running node set, the block without
+       N10 landed on the starved state (ss seed 6; sf seeds 6, 36, 40: vref 0.30
+       to 0.37 V, g 1.197 V), and a bench without a test of it would read sf
+       seed 40 as back in 4.6 us at 0.309 V.
+     - A stuck sample could pass.
+     - Not open in the bench as built. The final value must pass the
+       running-state test (V(R1) above 20 mV, R2 at R1's current, vref below
+       vdd), which the starved state fails with V(R1) under 3 mV. Where neither
+       start finds the running reference, the end of the run stands in only if
+       it passes the same test, and a sample off the reference at the end reads
+       as the whole run, 300 us.
+     - ``tests/test_restart.py`` (a dead final value, a dead end).
+   * - 40
+     - With steps of at most 0.5 us, 5 of 80 seeds of the review's copy of the
+       bench ended non-physical (a at -0.52 V, n2d at -0.55 V, vref 1.04 to
+       1.06 V); the same seeds settled with 0.1 us steps, with gear, or with the
+       voltage term off.
+     - False failures of the row.
+     - The deck integrates with gear. It writes a, n2d, n3 and t31 beside vref
+       and src2, and a run in which any of them leaves 0 V to vdd by more than
+       50 mV is run again from a Newton start, and then from source stepping.
+       All 120 samples of the row gave a figure on the extracted block, one
+       (tt, seed 10, a wave file that went back in time) from its second start,
+       and all 120 on the schematic from their first (``signoff run``;
+       ``signoff sim ... restart --schematic``).
+     - ``tests/test_restart.py`` (a node at either edge of the supply, a
+       transient below ground run again).
+   * - 41
+     - The change note claimed that N10 joins the start from 0 V. On a 10 us
+       ramp at ss_cold, -40 C, 1.2 V, vcn reached 0.32 to 0.40 V at 6 to 10 us
+       while g stayed at 0.13 to 0.19 V, so N10 saw at most 0.06 V.
+     - Trivial. P10, N8 and N9 still start the block.
+     - The schematic note gives the start from 0 V to P10, N8 and N9 alone.
+     - The startup bench.
+   * - 42
+     - Without N10 the starved state was also found at tt, -40 C, 1.2 V (seed
+       6), at ss with low resistors and at sf with high resistors (seeds 6, 36
+       and 40), outside the corners of the first restart row.
+     - The row would miss a corner.
+     - The row runs at tt, -40 C, 1.2 V as well as at ss_cold and sf_cold. A
+       study outside CI ran the bench on the extracted block at ff_hot and
+       fs_hot with 40 seeds and at 30 crossings of the five transistor corners
+       with low and high passives, at -40 C and 1.2 and 1.6 V and at 125 C and
+       1.2 V, ten seeds each, and every sample was back within 8.3 to 17.3 us.
+     - ``restart_after_dip``; the crossings study (run once, not committed).
+   * - 43
+     - Supply rejection at 125 C, 1.2 V on the schematic, before N10 and with
+       it alike: 31.05 dB with fs transistors and low passives, 37.91 dB with ss
+       and low passives, and at fs_hot 19 of 40 mismatch seeds below 40 dB
+       (lowest 33.3 dB).
+     - Blocks psrr_1khz at crossings and in mismatch.
+     - Not mended here; the circuit changes only by N10. The crossings are
+       listed under ``study:crossings`` and the mismatch figure under
+       ``psrr_1khz`` in ``signoff/pending``.
+     - ``vtref:spec:psrr_1khz*``, ``study:crossings``.

@@ -27,6 +27,7 @@ TRANSISTORS = {  # width and length: the devices drawn at that size
     ("n4_w", "n4_l"): (NFET_LVT,),
     ("n4a_w", "n4a_l"): (NFET_LVT,),
     ("n5_w", "n5_l"): (NFET_LVT,),
+    ("n10_w", "n10_l"): (NFET_LVT,),
     ("mirror_w", "mirror_l"): (PFET_LVT,),
     ("cascode_w", "cascode_l"): (PFET_LVT,),
     ("p10_w", "p10_l"): (PFET,),
@@ -172,7 +173,7 @@ def check(sizes: dict) -> list[str]:
     for name in ("mirror_l", "cascode_l"):
         if sizes[name] < MIRROR_LEAST_LENGTH:
             problems.append(f"{name} is {number(sizes[name])} um, but the mirror layout needs {number(MIRROR_LEAST_LENGTH)} um or more")
-    for name in ("n3_w", "n3_l", "n4_w", "n4_l", "n4a_w", "n4a_l", "n5_w", "n5_l"):
+    for name in ("n3_w", "n3_l", "n4_w", "n4_l", "n4a_w", "n4a_l", "n5_w", "n5_l", "n10_w", "n10_l"):
         if not on_grid(sizes[name], PAIR_STEP):
             problems.append(f"{name} is {number(sizes[name])} um, but the NMOS group layout takes multiples of {number(PAIR_STEP)} um only")
     for name in ("p10_w", "p10_l", "n8_w", "n8_l", "n9_w", "n9_l"):
@@ -320,6 +321,8 @@ def nmos_subckt(sizes: dict) -> list[str]:
     lines.append("* reference device and cascode bias")
     lines += units("XN3", s["n3_units"], ["n3", "n3", "vss", "vss"], NFET_LVT, s["n3_w"], s["n3_l"])
     lines.append(card("XN5", ["vcn", "vcn", "rn0", "vss"], NFET_LVT, s["n5_w"], s["n5_l"]))
+    lines.append("* start-up bypass of N4, on while N4a starves and g rises")
+    lines.append(card("XN10", ["a", "g", "n2d", "vss"], NFET_LVT, s["n10_w"], s["n10_l"]))
     lines.append(".ends vtref_nmos")
     return lines
 

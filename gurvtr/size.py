@@ -789,6 +789,7 @@ START_UP_AND_MUX = {  # kept from the first schematic; the search does not touch
     "mux_n_w": (1.0, "um"), "mux_n_l": (0.15, "um"), "mux_p_w": (1.0, "um"), "mux_p_l": (0.35, "um"),
     "inv_w": (0.42, "um"), "inv_l": (0.5, "um"),
 }
+BYPASS = {"n10_w": (1.0, "um"), "n10_l": (2.0, "um")}  # N10, the start-up bypass of N4
 
 
 def rounded(value, digits: int = 5):
@@ -838,6 +839,8 @@ def size_entries(candidate: Candidate, trim: dict, sigma_codes: float, tt_units:
     put("rn_units", candidate.rn_units, "units", chosen)
     for name, (value, unit) in START_UP_AND_MUX.items():
         put(name, value, unit, "first schematic; " + fixed)
+    for name, (value, unit) in BYPASS.items():
+        put(name, value, unit, "start-up bypass of N4; " + fixed)
     return sizes
 
 

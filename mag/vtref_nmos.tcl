@@ -10,7 +10,8 @@ array set group [list \
     N4a [list 1 $n4a_w $n4a_l g vcn n1d] \
     N4 [list $n4_units $n4_w $n4_l a vcn n2d] \
     N3 [list $n3_units $n3_w $n3_l n3 n3 vss] \
-    N5 [list 1 $n5_w $n5_l vcn vcn rn0]]
+    N5 [list 1 $n5_w $n5_l vcn vcn rn0] \
+    N10 [list 1 $n10_w $n10_l a g n2d]]
 
 # The kit centres each device on its origin and draws an edge that falls
 # between grid points one step out, so an odd count of 5 nm steps would be
@@ -25,9 +26,10 @@ foreach name [lsort [array names group]] {
 }
 
 # N3 sits in the middle of the row with N4 split on either side, so the two
-# outer N3 units see mirrored neighbours. N4a and N5 close the row.
+# outer N3 units see mirrored neighbours. N4a and N5 close the row, and the
+# start-up bypass N10 sits beyond N4a.
 set n4_left [expr {$n4_units / 2}]
-set row [list {N4a N4a}]
+set row [list {N10 N10} {N4a N4a}]
 for {set unit 1} {$unit <= $n4_left} {incr unit} {
     lappend row [list N4_$unit N4]
 }

@@ -95,9 +95,9 @@ def test_garbled_sizes_fail(tmp_path, cell):
 
 # NMOS GROUP
 @pytest.mark.parametrize("n3_units, n4_units, row", [
-    (4, 4, "N4a N4_1 N4_2 N3_1 N3_2 N3_3 N3_4 N4_3 N4_4 N5"),
-    (2, 3, "N4a N4_1 N3_1 N3_2 N4_2 N4_3 N5"),
-    (1, 1, "N4a N3_1 N4_1 N5"),
+    (4, 4, "N10 N4a N4_1 N4_2 N3_1 N3_2 N3_3 N3_4 N4_3 N4_4 N5"),
+    (2, 3, "N10 N4a N4_1 N3_1 N3_2 N4_2 N4_3 N5"),
+    (1, 1, "N10 N4a N3_1 N4_1 N5"),
 ])
 def test_nmos_row_from_sizes(tmp_path, n3_units, n4_units, row):
     run, gds, log = build(tmp_path, "vtref_nmos", sizes_tcl(tmp_path, n3_units=n3_units, n4_units=n4_units))
@@ -130,19 +130,21 @@ def test_n3_surroundings_are_mirrored(tmp_path):
 
 @pytest.mark.parametrize("n3_w, n4_w", [(2.0, 5.0), (5.0, 2.0)])
 def test_gate_tracks_clear_the_widest_unit(tmp_path, n3_w, n4_w):
-    # the upper gate track lies 0.39 + 0.5 + 0.5 um above the top of the widest diffusion
+    # the uppermost of the three gate tracks (g, vcn, n3) lies 0.39 + 0.5 + 2 x 0.5 um
+    # above the top of the widest diffusion
     run, gds, _ = build(tmp_path, "vtref_nmos", sizes_tcl(tmp_path, n3_w=n3_w, n4_w=n4_w))
     assert run.returncode == 0, run.stderr
     shapes = read_back(gds)
     top = max(box[3] for box in shapes["diffusion"])
     assert abs(top - 5.0) < 1e-3
-    assert abs(max(centre(box)[1] for box in shapes["via1"]) - (top + 1.39)) < 1e-3
+    assert abs(max(centre(box)[1] for box in shapes["via1"]) - (top + 1.89)) < 1e-3
 
 
-@pytest.mark.parametrize("n3_w, status", [(21.05, 0), (21.1, 1)])
+@pytest.mark.parametrize("n3_w, status", [(20.55, 0), (20.6, 1)])
 def test_latch_up_reach(tmp_path, n3_w, status):
     # at the first sizes the middle of the row is out of reach across, so the ring
-    # above and below must reach the middle of N3: 14.5 um at w 21.05 um
+    # above and below must reach the middle of N3: 14.5 um at w 20.55 um, with three
+    # gate tracks above the row
     run, gds, _ = build(tmp_path, "vtref_nmos", sizes_tcl(tmp_path, n3_w=n3_w))
     assert run.returncode == status, run.stderr
     if status:

@@ -27,7 +27,9 @@ def test_fault_patch_says_what_it_is_and_applies(fault, tmp_path):
 
 
 def test_every_fault_names_the_row_it_must_fail():
-    rows = {row["name"] for row in tomllib.loads((ROOT / "signoff" / "vtref.limits.toml").read_text())["spec"]}
+    # the locked rows and the project's own
+    rows = {row["name"] for name in ("vtref.limits.toml", "vtref.toml")
+            for row in tomllib.loads((ROOT / "signoff" / name).read_text()).get("spec", [])}
     for fault in FAULTS:
         kind, row = fault["fails"].split(":")
         assert kind == "spec" and row in rows

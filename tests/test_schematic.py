@@ -65,8 +65,13 @@ def problems(tmp_path, **changes):
 def test_first_sizes_give_the_hand_written_netlist(tmp_path):
     design = typed_out(tmp_path)
     assert design.problems == [] and netlist.check(design) == []
-    # The typed-out netlist groups the block into cells, the hand-written one is flat
-    assert flat_devices(design) == flat_devices(netlist.read(HAND_WRITTEN))
+    # The typed-out netlist groups the block into cells, the hand-written one is flat.
+    # The hand-written one has no start-up bypass N10, which came later.
+    bypass = ("sky130_fd_pr__nfet_01v8_lvt", ("a", "g", "n2d", "vss"), (("l", "2"), ("w", "1")))
+    typed = flat_devices(design)
+    assert typed.count(bypass) == 1
+    typed.remove(bypass)
+    assert typed == flat_devices(netlist.read(HAND_WRITTEN))
 
 
 def test_committed_netlist_is_typed_out():

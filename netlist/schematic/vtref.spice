@@ -210,6 +210,8 @@ XN4_4 a vcn n2d vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
 XN3_1 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 XN3_2 n3 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
 XN5 vcn vcn rn0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2
+* start-up bypass of N4, on while N4a starves and g rises
+XN10 a g n2d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2
 .ends vtref_nmos
 
 * REPLICA STRING

@@ -73,9 +73,13 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 Sign-off judges the built netlist `build/netlist/vtref.spice`, and its rebuilt check holds the committed `netlist/schematic/vtref.spice` equal to it, so both must come from the same sizes.
 
-Today the run ends `SIGNOFF OPEN`. The seven cells and the top cell are clean in DRC, LVS and extraction, and every row of the specification is met on the extracted block at every corner except the supply rejection at fs_hot, 125 C, 1.2 V (39.17 dB against 40 dB), which stays listed. `doc/vtref_layout.md` gives every row at every corner after extraction beside the schematic.
+Today the run ends `SIGNOFF OPEN`. The seven cells and the top cell are clean in DRC, LVS and extraction, and every row of the specification is met on the extracted block at every corner except the supply rejection at fs_hot, 125 C, 1.2 V (39.16 dB against 40 dB), which stays listed. `doc/vtref_layout.md` gives every row at every corner after extraction beside the schematic.
 
-The box bench is a command bench, `python3 benches/box.py`, run by sign-off once a corner. It reads every tap of the block from DC sweeps of temperature (-40 to 125 C in 1 C steps, at 1.2, 1.4 and 1.6 V), takes the code of least box, confirms it through the mux at both temperature and supply ends, and compares its ratio with the predicted ratio of `build/gurvtr/trim_table.csv`. It uses only Python's standard library. A point that ngspice's Newton run does not solve to the running reference is solved again with gmin stepping and then source stepping, and the bench exits with status 1, printing no figure, when no solver finds the running reference at some point, a data file is missing or garbled, or ngspice reports an error on every solver. The planted faults are patches in `tests/faults/`, each applied by sign-off to a copy of the project, which rebuilds what the patch touches, netlist and layout alike, and must then fail one row on the extracted block: `ratio_three_steps` moves the predicted ratio by three steps (ratio_agreement), `cascode_deleted` removes N4 (box_variation, through its supply term, while psrr_1khz is open), and `n2_width_halved` halves N2 (box_variation). The first line of each says that it is a deliberate test bug. `doc/vtref_schematic.md` gives the figures of the schematic and `doc/design_review.rst` the faults found so far.
+The box bench is a command bench, `python3 benches/box.py`, run by sign-off once a corner. It reads every tap of the block from DC sweeps of temperature (-40 to 125 C in 1 C steps, at 1.2, 1.4 and 1.6 V), takes the code of least box, confirms it through the mux at both temperature and supply ends, and compares its ratio with the predicted ratio of `build/gurvtr/trim_table.csv`. It uses only Python's standard library. A point that ngspice's Newton run does not solve to the running reference is solved again with gmin stepping and then source stepping, and the bench exits with status 1, printing no figure, when no solver finds the running reference at some point, a data file is missing or garbled, or ngspice reports an error on every solver.
+
+The restart bench, `python3 benches/restart.py`, starts the block at full supply from the state that a supply dip leaves, with vcn charged and the core starved, and prints the time until the output stays within 1 % of an operating point of the running reference. Its row, restart_after_dip, is the project's own and stands in `signoff/vtref.toml`, not in the locked limits. It holds that time to 200 us at ss_cold, sf_cold and tt, all at -40 C and 1.2 V, over the 40 fixed seeds of the kit's mismatch, and a sample that is not back at 300 us fails it. The command benches run ngspice with the kit's own settings (`libs.tech/ngspice/spinit`, `ngbehavior=hsa`), as sign-off's deck benches do.
+
+The planted faults are patches in `tests/faults/`, each applied by sign-off to a copy of the project, which rebuilds what the patch touches, netlist and layout alike, and must then fail one row on the extracted block: `ratio_three_steps` moves the predicted ratio by three steps (ratio_agreement), `cascode_deleted` removes N4 (box_variation, through its supply term, while psrr_1khz is open), `n2_width_halved` halves N2 (box_variation), and `bypass_deleted` removes the start-up bypass N10 (restart_after_dip). The first line of each says that it is a deliberate test bug. `doc/vtref_schematic.md` gives the figures of the schematic and `doc/design_review.rst` the faults found so far.
 
 ## Tools
 

@@ -85,7 +85,7 @@ The figures below are from `gurvtr size` on the committed record (the run that w
 | largest change of I3/I2 or I1/I2 from 1.2 to 1.6 V | 0.21 % (I3/I2, fs_hot) | 0.19 % (I3/I2, fs_hot, 125 C) |
 | supply current as simulated | 1.436 uA | 1.456 uA (ff_hot, 125 C, 1.6 V) |
 | supply current with drift | 1.81 uA | not simulated |
-| sigma/mean at tt, untrimmed | 1.32 % predicted | 1.42 % (`benches/study/mc_op.sh`, 40 copies, seeds 20261225 to 20261229), 1.44 % (mc bench in sign-off, 40 seeds; 1.17 % before the schematic was grouped into cells) |
+| sigma/mean at tt, untrimmed | 1.32 % predicted | 1.42 % (`benches/study/mc_op.sh`, 40 copies, seeds 20261225 to 20261229), 1.48 % (mc bench in sign-off, 40 seeds, schematic with N10; 1.44 % without N10, 1.17 % before the schematic was grouped into cells) |
 | estimated area | 13589 um2 | not laid out |
 
 Every saturation margin of the sized schematic at the 30 points of `gurvtr headroom`, with the mirror ratios and the supply current, is tabulated in the schematic note (section Operating point); the least is N4a at 11.0 mV.
@@ -97,7 +97,7 @@ The worst box with drift, 1.34 %, is under the 1.5 % row but above the 1.0 % tar
 ### Hand checks
 
 - Equation 13 of the paper, (VT0 - VGS3) / (n Vt ln K) with VT0 0.631 V and n 1.61 from `devices.csv` and VGS3 from the core deck at tt, gives a ratio of 2.31 against 3.75 from the core deck (-38 %). `gurvtr size` stops when the two part by more than 45 %, so a factor of 2 either way fails. The gap is of the size the plan's review found (8 to 50 %), because N3's current rises with temperature and N1 and N3 are not in deep weak inversion.
-- The predicted sigma/mean was compared with a Monte Carlo of the whole block at one point (tt_mm, 27 C, 1.4 V, code 20, 40 copies in five runs of eight). The prediction is 7 % low (1.32 against 1.42 %). Most of the gap is the Pelgrom coefficient: the extraction finds 7.09 mV um for the nfet pair, 8 % below the kit's per-device value times sqrt(2), and with the kit's values the prediction for the earlier L 0.5 um candidate rose from 1.46 to 1.58 %, against 1.61 % from the same Monte Carlo. The 40-sample sigma itself is uncertain by about 11 %, and the mc bench of sign-off, with 40 other seeds, gives 1.44 %, 9 % above the prediction (1.17 % on the flat schematic, where the devices took other draws; schematic note, section Mismatch).
+- The predicted sigma/mean was compared with a Monte Carlo of the whole block at one point (tt_mm, 27 C, 1.4 V, code 20, 40 copies in five runs of eight). The prediction is 7 % low (1.32 against 1.42 %). Most of the gap is the Pelgrom coefficient: the extraction finds 7.09 mV um for the nfet pair, 8 % below the kit's per-device value times sqrt(2), and with the kit's values the prediction for the earlier L 0.5 um candidate rose from 1.46 to 1.58 %, against 1.61 % from the same Monte Carlo. The 40-sample sigma itself is uncertain by about 11 %, and the mc bench of sign-off, with 40 other seeds, gives 1.48 %, 12 % above the prediction (1.44 % before N10 was added and 1.17 % on the flat schematic, where the devices took other draws; schematic note, section Mismatch).
 - The core deck against the whole block is the model check below.
 
 

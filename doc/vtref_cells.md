@@ -7,7 +7,7 @@ Every group of the block is a cell of its own and a subcircuit of the netlist: t
 | vtref_pair | sized | 8 by 8 units of W 2 um, L 1 um, N1 at four places mirrored about the centre, p-tap ring | 868.7 | 201.5 | pass | 64 devices, 5 ports | pass |
 | vtref_res | sized | 2 rows of 36 units at 1.5 um pitch, each column two units of one chain in series, R1 12 units, R2 25 units below t0, a dummy column at each end, p-tap ring, ports on metal3 at the top edge | 2066.6 | 250.3 | pass | 72 devices, 35 ports | pass |
 | vtref_mirror | sized | P1 to P3 and P7 in a 4 by 7 common-centroid array with a dummy at both ends of every row, the cascodes P4 to P6 and P8 in two mirrored halves beside it, one n-well in an n-tap ring with tap strips beside the array | 5000.8 | 1559.2 | pass | 26 devices, 9 ports | pass |
-| vtref_nmos | sized | one row N4a, N4, N3, N4, N5 in a p-tap ring, N3's neighbours mirrored, nets out on metal3 trunks | 331.3 | 50.1 | pass | 8 devices, 8 ports | pass |
+| vtref_nmos | sized | one row N10, N4a, N4, N3, N4, N5 in a p-tap ring, N3's neighbours mirrored, nets out on metal3 trunks | 380.5 | 59.8 | pass | 9 devices, 8 ports | pass |
 | vtref_rn | sized | 16 straight units of l 61.2 um at 1.5 um pitch with a dummy at each end, p-tap ring | 2077.8 | 16.6 | pass | 18 devices, 2 ports | pass |
 | vtref_startup | sized | P10's three units stacked in an n-well with an n-tap ring, N8 over N9 in a p-tap ring, one outer p-tap ring | 117.8 | 21.8 | pass | 5 devices, 5 ports | pass |
 | vtref_mux | sized | 62 transmission gates and 10 inverters, flat, level 0 in one row at the tap pitch and levels 1 to 4 in a second, each row with a p-tap ring and its PMOS in an n-well with an n-tap ring | 2308.1 | 557.4 | pass | 144 devices, 40 ports | pass |
@@ -33,7 +33,7 @@ The generators read these sizes and nothing else. `gurvtr netlist` refuses a siz
 | r2_step_units, taps | resistor | exactly 1 unit between taps, 32 taps |
 | nominal_code | centroid check | 0 to 31 |
 | mirror_units, mirror_l, cascode_l | mirror | mirror_units even, both lengths 1 um or more |
-| n3, n4, n4a and n5 widths and lengths | NMOS group | multiples of 0.01 um |
+| n3, n4, n4a, n5 and n10 widths and lengths | NMOS group | multiples of 0.01 um |
 | rn_l | replica string | 0.51 um or more |
 | p10, n8 and n9 widths and lengths | start-up | multiples of 0.01 um, and p10_l 0.52 um or more when p10_stack is above 1 |
 
@@ -190,7 +190,7 @@ The cascodes (W 32 um, L 2 um) stand in two halves of seven columns on either si
 
 ## NMOS group
 
-N4a, two N4 units, both N3 units, the other two N4 units and N5 stand in one row inside a p-tap ring, each with its gate contact on top and source and drain down to eight metal2 tracks that run under every unit. Units right of N3's centre have drain and source swapped, so the two N3 units see mirror images. The seven signal nets leave on metal3 trunks right of the ring, labelled at the top of each trunk, and the diode connections of N3 and N5 are made at the trunks. The generator stops when a diffusion lies more than 14.5 um from a ring contact; there are no tap strips.
+N10, N4a, two N4 units, both N3 units, the other two N4 units and N5 stand in one row inside a p-tap ring, each with its gate contact on top and source and drain down to eight metal2 tracks that run under every unit, and gate contacts up to three metal2 tracks above the row (g for N10, vcn for N4a, N4 and N5, n3 for N3). Units right of N3's centre have drain and source swapped, so the two N3 units see mirror images. The seven signal nets leave on metal3 trunks right of the ring, labelled at the top of each trunk, and the diode connections of N3 and N5 are made at the trunks. The generator stops when a diffusion lies more than 14.5 um from a ring contact; there are no tap strips.
 
 ## Replica string
 

@@ -1,6 +1,6 @@
 # vtref top cell
 
-The top cell `vtref` places the seven cells of `doc/vtref_cells.md` and wires them in metal3 and metal4. `mag/vtref.tcl` draws it in Magic from the built cells, and `make layout` runs it after the cells, so every size change reaches the top cell without a hand edit. The block is 137.2 by 121.7 um, 16,692 um2 against the 40,000 um2 of the area row.
+The top cell `vtref` places the seven cells of `doc/vtref_cells.md` and wires them in metal3 and metal4. `mag/vtref.tcl` draws it in Magic from the built cells, and `make layout` runs it after the cells, so every size change reaches the top cell without a hand edit. The block is 140.2 by 121.7 um, 17,057 um2 against the 40,000 um2 of the area row.
 
 ## Floorplan
 
@@ -46,47 +46,49 @@ Sign-off extracts capacitance only (`parasitics = "c"`, the default). The block 
 
 ## Figures after extraction
 
-The extracted figures come from `signoff run signoff/vtref.toml` on this layout (the run that ended SIGNOFF OPEN at 23:47 on 2026-12-25, its `build/signoff/vtref/spec/values.csv`). The schematic figures come from `signoff sim signoff/vtref.toml BENCH --schematic`, once for each bench, on the same benches. `doc/vtref_figures.md` gives every row at every corner and crossing side by side, written by `benches/study/post_layout.py` from those files. The worst case of each row:
+The extracted figures come from `signoff run signoff/vtref.toml` on this layout (the run that ended SIGNOFF OPEN at 17:08 on 2026-12-26, its `build/signoff/vtref/spec/values.csv`). The schematic figures come from `signoff sim signoff/vtref.toml BENCH --schematic`, once for each bench, on the same benches. `doc/vtref_figures.md` gives every row of the specification at every corner and crossing side by side, written by `benches/study/post_layout.py` from those files. The worst case of each row:
 
 | row | limit | schematic | extracted | where | margin after extraction |
 |---|---|---|---|---|---|
 | supply_current | at most 3 uA | 1.457 uA | 1.464 uA | ff_hot, 125 C, 1.6 V | 1.536 uA |
-| box_variation | at most 1.5 % | 1.142 % | 1.167 % | ff_hot | 0.333 % |
-| ratio_agreement | at most 1 step | 0.538 steps (ss_cold) | 0.695 steps | tt | 0.305 steps |
-| mismatch_sigma | at most 2 % | 1.434 % | 1.296 % | tt, 40 samples | 0.704 % |
-| psrr_1khz | at least 40 dB | 40.04 dB | 39.17 dB | fs_hot, 125 C, 1.2 V | -0.83 dB, missed |
-| startup_time | at most 200 us | 34.0 us | 64.1 us | sf_cold, -40 C | 135.9 us |
-| area | at most 40,000 um2 | | 16,692 um2 | bounding box | 23,308 um2 |
+| box_variation | at most 1.5 % | 1.142 % | 1.142 % | sf_cold | 0.358 % |
+| ratio_agreement | at most 1 step | 0.630 steps (ff_hot) | 0.695 steps | tt | 0.305 steps |
+| mismatch_sigma | at most 2 % | 1.485 % | 1.366 % | tt, 40 samples | 0.634 % |
+| psrr_1khz | at least 40 dB | 40.04 dB | 39.16 dB | fs_hot, 125 C, 1.2 V | -0.84 dB, missed |
+| startup_time | at most 200 us | 33.9 us | 64.3 us | sf_cold, -40 C | 135.7 us |
+| area | at most 40,000 um2 | | 17,057 um2 | bounding box | 22,943 um2 |
+| restart_after_dip (the project's own row) | at most 200 us | 12.3 us | 16.2 us | sf_cold, sample 14 | 183.8 us |
 
-Every row but psrr_1khz is met at every corner. The box_variation_stretch row (1.0 %) is missed at all five corners, as on the schematic (1.001 to 1.167 %).
+Every row but psrr_1khz is met at every corner. The box_variation_stretch row (1.0 %) is missed at all five corners after extraction (1.032 to 1.142 %), and on the schematic it is met at ss_cold only (0.985 %). The restart row is judged at ss_cold, sf_cold and tt, all at -40 C and 1.2 V, over 40 seeds each. After extraction its 120 samples are back in 10.8 to 16.2 us.
 
 ### Figures that moved by more than a tenth of their margin
 
-- **Supply rejection** fell by 0.87 to 5.65 dB at all 30 crossings. The bench prints the rejection at 10 Hz beside 1 kHz, and at 10 Hz the extracted block is within 0.03 dB of the schematic everywhere except at 125 C, where it is 0.03 to 0.35 dB lower. The DC part is leakage of the drawn source and drain junctions at 125 C. With the areas and perimeters struck from the extracted netlist, fs_hot, 125 C, 1.2 V gives 39.65 dB at 1 kHz and the schematic's 40.09 dB at 10 Hz. The rest, up to 5 dB at 1 kHz, is wiring capacitance. At tt, 27 C, 1.6 V (49.22 dB against 53.98 dB) striking every capacitor on one net gives back 2.0 dB for a, 1.3 dB for t31, 1.2 dB for g and 0.7 dB for vdd, and of a's capacitors those to g and t31 give back 0.7 and 0.6 dB. We have not located these capacitors in the layout. The cascodes P4 and P6 have their gates on a and their drains on g and t31, the nodes of the loop's high impedance, and the mirror cell holds 1.56 pF of the 2.8 pF of wiring, so it is the first place to look. These runs were one-off copies of the sign-off decks and are not committed.
-- **Start-up** takes 64.1 us at sf_cold, -40 C against 34.0 us on the schematic. The 2.8 pF of extracted wiring, 1.56 pF of it in the mirror and 0.49 pF on a, is charged by the core's small currents while it starts, which are least at -40 C and 1.2 V.
-- **Ratio agreement** rose from 0.30 to 0.70 steps at tt and from 0.37 to 0.63 steps at ff_hot, because the best code of the box bench moved down by one (20 to 19 at tt, 19 to 18 at ff_hot) while the prediction stayed. The box of neighbouring codes differs by a few hundredths of a percent near the optimum, and the box at tt moved from 1.043 to 1.093 % with the code.
-- **Mismatch** fell from 1.434 to 1.296 %. The seeds are the same, but the extracted netlist lists its devices in another order, so each device takes another draw. The two are samples of one spread, and 40 samples estimate sigma to about 11 %.
+- **Supply rejection** fell by 0.88 to 5.63 dB at all 30 crossings. The bench prints the rejection at 10 Hz beside 1 kHz, and at 10 Hz the extracted block is within 0.002 dB of the schematic everywhere except at 125 C, where it is 0.03 to 0.36 dB lower (39.73 against 40.09 dB at fs_hot, 125 C, 1.2 V). The DC part is leakage of the drawn source and drain junctions at 125 C. With the areas and perimeters struck from the extracted netlist, fs_hot, 125 C, 1.2 V gave 39.65 dB at 1 kHz and the schematic's 40.09 dB at 10 Hz. The rest, up to 5 dB at 1 kHz, is wiring capacitance. At tt, 27 C, 1.6 V (49.22 dB against 53.98 dB in that run) striking every capacitor on one net gave back 2.0 dB for a, 1.3 dB for t31, 1.2 dB for g and 0.7 dB for vdd, and of a's capacitors those to g and t31 gave back 0.7 and 0.6 dB. We have not located these capacitors in the layout. The cascodes P4 and P6 have their gates on a and their drains on g and t31, the nodes of the loop's high impedance, and the mirror cell holds 1.56 pF of the 2.8 pF of wiring, so it is the first place to look. The runs that struck junctions and capacitors were one-off copies of the sign-off decks on the block without N10, which moves the extracted rejection by at most 0.011 dB at any crossing, and they are not committed.
+- **Start-up** takes 64.3 us at sf_cold, -40 C against 33.9 us on the schematic, and 57.1 against 33.6 us at ss_cold, -40 C. The 2.8 pF of extracted wiring, 1.56 pF of it in the mirror and 0.49 pF on a, is charged by the core's small currents while it starts, which are least at -40 C and 1.2 V.
+- **Ratio agreement** rose from 0.30 to 0.70 steps at tt and from 0.46 to 0.54 steps at ss_cold, because the best code of the box bench moved down by one (20 to 19 at tt, 21 to 20 at ss_cold) while the prediction stayed. The box of neighbouring codes differs by a few hundredths of a percent near the optimum, and with the code the box moved from 1.042 to 1.095 % at tt and from 0.985 to 1.032 % at ss_cold.
+- **Box** at fs_hot rose from 1.030 to 1.080 % at the same code.
+- **Mismatch** fell from 1.485 to 1.366 %. The seeds are the same, but the extracted netlist lists its devices in another order, so each device takes another draw. The two are samples of one spread, and 40 samples estimate sigma to about 11 %.
 
-Every other figure moved by less than a tenth of its margin (supply current by at most 7 nA, the box at the other four corners by at most 0.05 %).
+Every other figure moved by less than a tenth of its margin (supply current by at most 8 nA, the box at ff_hot and sf_cold by less than 0.001 %).
 
 ### Capacitance only, against resistance and capacitance
 
-A copy of `signoff/vtref.toml` with `parasitics = "rc"` on vtref (not committed) gave 16,961 wire resistors in the extracted netlist. The figures it gave with `signoff sim` against the capacitance-only run above:
+A copy of `signoff/vtref.toml` with `parasitics = "rc"` on vtref (not committed) gave 19,149 wire resistors in the extracted netlist. The figures it gave with `signoff sim` against the capacitance-only run above:
 
 | bench, corner | figure | c | rc |
 |---|---|---|---|
-| psrr, fs_hot, 125 C, 1.2 V | psrr_db | 39.170 dB | 39.168 dB |
-| psrr, fs_hot, the other five crossings | psrr_db | 46.94 to 48.43 dB | 46.93 to 48.41 dB, each within 0.05 dB |
-| dc, tt, 27 C, 1.2 V | vref_v | 0.680332 V | 0.68032 V |
+| psrr, fs_hot, 125 C, 1.2 V | psrr_db | 39.159 dB | 39.157 dB |
+| psrr, fs_hot, the other five crossings | psrr_db | 46.94 to 48.43 dB | 46.93 to 48.42 dB, each within 0.05 dB |
+| dc, tt, 27 C, 1.2 V | vref_v | 0.680333 V | 0.68032 V |
 | dc, tt, 27 C, 1.2 V | vr1_v | 66.537 mV | 66.545 mV |
-| dc, tt, six crossings | idd_ua | 0.7645 to 1.2340 uA | 0.7629 to 1.2315 uA |
-| box, tt | box_pct, best code | 1.0933 %, 19 | 1.0933 %, 19 |
+| dc, tt, six crossings | idd_ua | 0.7645 to 1.2341 uA | 0.7629 to 1.2316 uA |
+| box, tt | box_pct, best code | 1.0950 %, 19 | 1.0949 %, 19 |
 
-The 8 uV on V(R1) is of the order of the hand estimate. No figure moves by a hundredth of its margin, so sign-off keeps "c", which extracts in seconds rather than minutes and simulates about 1,500 capacitors instead of 5,081 capacitors and 16,961 resistors.
+The 8 uV on V(R1) is of the order of the hand estimate. No figure moves by a hundredth of its margin, so sign-off keeps "c", which extracts in seconds rather than minutes and simulates 1,526 capacitors instead of 5,077 capacitors and 19,149 resistors.
 
 ## Open points
 
-- Supply rejection misses 40 dB at fs_hot, 125 C, 1.2 V after extraction (39.17 dB). The schematic met it by 0.04 dB, and both the junction leakage and the mirror's wiring take more than that. A fix needs less drain area on the large devices (the W 32 um cascodes are drawn as one finger each), less coupling of a and vdd into g and t31, or more headroom for P6 from the sizing. None was tried here.
+- Supply rejection misses 40 dB at fs_hot, 125 C, 1.2 V after extraction (39.16 dB). The schematic met it by 0.04 dB, and both the junction leakage and the mirror's wiring take more than that. A fix needs less drain area on the large devices (the W 32 um cascodes are drawn as one finger each), less coupling of a and vdd into g and t31, or more headroom for P6 from the sizing. None was tried here.
 - The faults `resistor_unit_shorted` and `pair_out_of_centroid` and the rest of the layout rule script (centroids, interdigitation, dummies, ring closure) are not written yet.
 - The top cell has no LEF or other hand-over view.
 - The box bench solved points afresh in the runs above (one file at tt swept again in parts after an ngspice overflow error). Each such point is printed in the bench's log.
