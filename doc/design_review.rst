@@ -16,10 +16,10 @@ sized schematic. Rows 25 to 30 are the findings of the review of the curvature
 correction, which got only the request, the plan and the curvature note. Rows 31
 to 34 are the findings of the review of the grouping into seven cells and of the
 top-cell floorplan, which got only the request and a plan of the cells, the
-floorplan and the wiring. Rows 35 to 37 were found on the extracted block. Rows 38
-to 43 are the findings of the review of the start-up bypass N10 and the restart
-bench, which got only the request, the plan and a plan of the change with its
-netlist, and ran its own decks on the schematic.
+floorplan and the wiring. Rows 35 to 37 and 44 were found on the extracted
+block. Rows 38 to 43 are the findings of the review of the start-up bypass N10
+and the restart bench, which got only the request, the plan and a plan of the
+change with its netlist, and ran its own decks on the schematic.
 
 Figures of the planning deck (rows 1, 2 and 6) come from the plan's prototype decks
 and its design review. Those decks hold ideal sources and are not in this
@@ -576,3 +576,9 @@ command that made it.
        listed under ``study:crossings`` and the mismatch figure under
        ``psrr_1khz`` in ``signoff/pending``.
      - ``vtref:spec:psrr_1khz*``, ``study:crossings``.
+   * - 44
+     - vref is a tap of the resistor string with no buffer, so a DC load on it
+       drops across the string's output resistance.
+     - A load current moves vref out of its box.
+     - The README's port table gives vref as a gate drive, with 1 pF.
+     - None.

@@ -6,7 +6,7 @@ gurvtr sizes a trimmable threshold-voltage reference on sky130A and carries one 
 | --- | --- | --- |
 | vdd | supply | supply |
 | vss | supply | ground |
-| vref | output | reference voltage |
+| vref | output | reference voltage, a tap of the resistor string with no buffer: drive a gate only; the figures hold with 1 pF on vref |
 | trim0 .. trim4 | input | trim code, selects one of the 32 taps of the resistor ladder |
 
 ## Layout of the repository
@@ -73,7 +73,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 Sign-off judges the built netlist `build/netlist/vtref.spice`, and its rebuilt check holds the committed `netlist/schematic/vtref.spice` equal to it, so both must come from the same sizes.
 
-Today the run ends `SIGNOFF OPEN`. The seven cells and the top cell are clean in DRC, LVS and extraction, and every row of the specification is met on the extracted block at every corner except the supply rejection at fs_hot, 125 C, 1.2 V (39.16 dB against 40 dB), which stays listed. `doc/vtref_layout.md` gives every row at every corner after extraction beside the schematic.
+Today the run ends `SIGNOFF OPEN`. The seven cells and the top cell are clean in DRC, LVS and extraction, and every row of the specification is met on the extracted block at every corner except the supply rejection at fs_hot, 125 C, 1.2 V (39.16 dB against 40 dB), which stays listed. The supply rejection also fails at 125 C, 1.2 V with fs or ss transistors and low passives (signoff/pending, study:crossings). `doc/vtref_layout.md` gives every row at every corner after extraction beside the schematic.
 
 The box bench is a command bench, `python3 benches/box.py`, run by sign-off once a corner. It reads every tap of the block from DC sweeps of temperature (-40 to 125 C in 1 C steps, at 1.2, 1.4 and 1.6 V), takes the code of least box, confirms it through the mux at both temperature and supply ends, and compares its ratio with the predicted ratio of `build/gurvtr/trim_table.csv`. It uses only Python's standard library. A point that ngspice's Newton run does not solve to the running reference is solved again with gmin stepping and then source stepping, and the bench exits with status 1, printing no figure, when no solver finds the running reference at some point, a data file is missing or garbled, or ngspice reports an error on every solver.
 
