@@ -30,21 +30,29 @@ STARTS = (("gmin stepping", "option noopiter"), ("a Newton run", "* Newton run f
           ("source stepping", "option noopiter gminsteps=0"))
 
 
+# The result of the first start whose attempt raises no BenchError, or None, and
+# what each failed start raised
+def first_start(attempt):
+    failures = []
+    for name, line in STARTS:
+        try:
+            return attempt(line), failures
+        except BenchError as error:
+            failures.append(f"from {name}: {error}")
+    return None, failures
+
+
 # FINAL VALUE
 # It comes from a run of its own, because the running-state node set of that run
 # would also steer the transient's first solution. None when no start finds the
 # running reference, which a block with a second state can do.
 def final_value(folder, fields, netlist, supply):
-    failures = []
-    for name, line in STARTS:
+    def attempt(line):
         (folder / "restart_op.txt").unlink(missing_ok=True)
         bench_common.write_deck(OP_DECK, folder / "restart_op.sp", {**fields, "START": line})
-        try:
-            bench_common.run_ngspice(folder, "restart_op.sp", "restart_op", "restart", CPU_SECONDS)
-            return startup.check_running(startup.read_op(folder / "restart_op.txt"), netlist, supply), failures
-        except BenchError as error:
-            failures.append(f"from {name}: {error}")
-    return None, failures
+        bench_common.run_ngspice(folder, "restart_op.sp", "restart_op", "restart", CPU_SECONDS)
+        return startup.check_running(startup.read_op(folder / "restart_op.txt"), netlist, supply)
+    return first_start(attempt)
 
 
 # TRANSIENT
@@ -58,21 +66,21 @@ def check_nodes(wave, supply):
 
 def transient(folder, fields, supply):
     files = {kind: folder / f"restart_{kind}.txt" for kind in ("wave", "taps")}
-    failures = []
-    for name, line in STARTS:
+
+    def attempt(line):
         for path in files.values():
             path.unlink(missing_ok=True)
         bench_common.write_deck(DECK, folder / "restart.sp", {**fields, "START": line})
-        try:
-            bench_common.run_ngspice(folder, "restart.sp", "restart", "restart", CPU_SECONDS)
-            wave = startup.read_waveform(files["wave"], RESTART.stop_s, WAVE_NAMES)
-            taps = startup.read_taps(files["taps"])
-            check_nodes(wave, supply)
-            startup.check_physical(wave["time"], wave["v(xdut.src2)"], taps, wave["v(vdd)"][-1], 0.0, "restart")
-            return wave, failures
-        except BenchError as error:
-            failures.append(f"from {name}: {error}")
-    raise BenchError("no physical transient from the state after the dip, " + "; ".join(failures))
+        bench_common.run_ngspice(folder, "restart.sp", "restart", "restart", CPU_SECONDS)
+        wave = startup.read_waveform(files["wave"], RESTART.stop_s, WAVE_NAMES)
+        taps = startup.read_taps(files["taps"])
+        check_nodes(wave, supply)
+        startup.check_physical(wave["time"], wave["v(xdut.src2)"], taps, wave["v(vdd)"][-1], 0.0, "restart")
+        return wave
+    wave, failures = first_start(attempt)
+    if wave is None:
+        raise BenchError("no physical transient from the state after the dip, " + "; ".join(failures))
+    return wave, failures
 
 
 # ONE SAMPLE
@@ -81,9 +89,7 @@ def transient(folder, fields, supply):
 # stays off cannot read as back. A sample that is off at the end, or not back within
 # 1 % of the final value there, reads as the whole run.
 def judge(wave, netlist, supply, final):
-    vdd_end = wave["v(vdd)"][-1]
-    if abs(vdd_end - supply) > startup.SUPPLY_TOLERANCE_V:
-        raise BenchError(f"restart: vdd ends at {vdd_end:.6g} V, not {supply:g} V")
+    startup.check_supply_end(wave, supply, "restart")
     time, vref = wave["time"], wave["v(vref)"]
     end = vref[-1]
     source = "the operating point"
@@ -122,11 +128,10 @@ def measure():
         print(f"restart: no running reference {failure}", file=sys.stderr)
     for failure in result["transient_failures"]:
         print(f"restart: no physical transient {failure}", file=sys.stderr)
-    if result["final"] is None:
-        print(f"restart: {result['note']}, so the sample reads as the whole run", file=sys.stderr)
-        return {"t_restart_us": result["start_s"] * 1e6, "end_v": result["end"]}
     if "note" in result:
         print(f"restart: {result['note']}, so the sample reads as the whole run", file=sys.stderr)
+    if result["final"] is None:
+        return {"t_restart_us": result["start_s"] * 1e6, "end_v": result["end"]}
     print(f"restart: back within 1 % {result['start_s'] * 1e6:.4g} us after the dip, at {result['end']:.6g} V "
           f"of {result['final']:.6g} V from {result['source']}", file=sys.stderr)
     return {"t_restart_us": result["start_s"] * 1e6, "final_v": result["final"], "end_v": result["end"]}

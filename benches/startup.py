@@ -171,14 +171,19 @@ def check_physical(time, src2, taps, vdd_end, release_s, what):
                            f"by more than {TAP_MARGIN_V:g} V, a non-physical solution")
 
 
+def check_supply_end(wave, supply, what):
+    vdd_end = wave["v(vdd)"][-1]
+    if abs(vdd_end - supply) > SUPPLY_TOLERANCE_V:
+        raise StartupError(f"{what}: vdd ends at {vdd_end:.6g} V, not {supply:g} V")
+    return vdd_end
+
+
 # ONE START
 def judge(case, op, wave, taps, units, supply, final=None):
     if final is None:
         final = check_running(op, units, supply)
     time, vref = wave["time"], wave["v(vref)"]
-    vdd_end = wave["v(vdd)"][-1]
-    if abs(vdd_end - supply) > SUPPLY_TOLERANCE_V:
-        raise StartupError(f"{case.name}: vdd ends at {vdd_end:.6g} V, not {supply:g} V")
+    vdd_end = check_supply_end(wave, supply, case.name)
     check_physical(time, wave["v(xdut.src2)"], taps, vdd_end, case.release_s, case.name)
     result = {"final": final}
     if case.held:
