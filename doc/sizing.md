@@ -103,11 +103,11 @@ The worst box with drift, 1.34 %, is under the 1.5 % row but above the 1.0 % tar
 
 ## Model check
 
-`benches/study/model_check.py` types out the ten best candidates of the record and two more, and sweeps each whole block with `benches/study/tap_box.sh` (every tap, -40 to 125 C in 1 C steps, 1.2, 1.4 and 1.6 V) at the five kit sections with nominal resistors, beside the core deck at the same sections. The two more are the candidates that meet every constraint with a worst simulated box nearest to the best's plus 0.15 % and plus 0.3 %, so that the order of three is not decided by a few hundredths. The figures below are from one run of the script on the committed record (`JOBS=2`).
+`benches/study/model_check.py` types out the ten best candidates of the record and two more, and sweeps each whole block with `benches/study/tap_box.sh` (every tap, -40 to 125 C in 1 C steps, 1.2, 1.4 and 1.6 V) at the five kit sections with nominal resistors, beside the core deck at the same sections. The two more are the candidates that meet every constraint with a worst simulated box nearest to the best's plus 0.15 % and plus 0.3 %, so that the order of three is not decided by a few hundredths. The figures below are from one run of the script on the committed record with N10 in the typed-out netlists (`JOBS=4`, 2026-12-26).
 
-Over the 55 section sweeps that ran, the core deck's box lies within 0.016 % of the whole block's, always below it, and the best code is the same at every section. The order of the three is the same in both: the chosen size 1.122 and 1.134 %, the first spread candidate (pair L 1 um, N3 4 units L 1 um, mirror L 16 um, cascodes W 16 um, N4a W 1 um L 4 um, RN 17) 1.226 and 1.235 %, the second (pair L 2 um, N3 2 units L 1 um, N4a W 1 um L 4 um, RN 18) 1.431 and 1.441 %.
+Over the 50 section sweeps that ran, the core deck's box lies within 0.015 % of the whole block's, always below it, and the best code is the same at every section. The order of the three is the same in both: the chosen size 1.122 and 1.135 %, the first spread candidate (pair L 1 um, N3 4 units L 1 um, mirror L 16 um, cascodes W 16 um, N4a W 1 um L 4 um, RN 17) 1.226 and 1.235 %, the second (pair L 2 um, N3 2 units L 1 um, N4a W 1 um L 4 um, RN 18) 1.431 and 1.441 %.
 
-The whole-block sweep of rank 8 stopped at sf, 1.2 V, with V(R1) at -1.01 V, the non-physical state of row 15 of the design review, so the script ends with FAIL. The case is kept and listed in `signoff/pending` as `miss:model_check_rank8_sweep`. Before the tap study started its sweeps at 27 C, four of the twelve candidates stopped the same way at sf.
+The whole-block sweeps of ranks 4 and 7 stopped at sf, where ngspice reported an overflow of the xhigh_po voltage term of R1, so the script ends with FAIL. The case is kept and listed in `signoff/pending` as `miss:model_check_rank8_sweep`, a name from the run before N10, when rank 8 stopped at sf, 1.2 V with V(R1) at -1.01 V, the non-physical state of row 15 of the design review, and ranks 4 and 7 ran. Before the tap study started its sweeps at 27 C, four of the twelve candidates stopped that way at sf.
 
 The sized schematic (rank 1):
 
@@ -116,7 +116,7 @@ The sized schematic (rank 1):
 | tt | 20 | 20 | 1.035 | 1.043 | 0.6808 | 0.6808 |
 | ss | 19 | 19 | 1.019 | 1.027 | 0.7031 | 0.7030 |
 | ff | 20 | 20 | 1.081 | 1.092 | 0.6533 | 0.6532 |
-| sf | 20 | 20 | 1.122 | 1.134 | 0.6435 | 0.6435 |
+| sf | 20 | 20 | 1.122 | 1.135 | 0.6435 | 0.6435 |
 | fs | 19 | 19 | 1.048 | 1.055 | 0.7131 | 0.7127 |
 
 ## Ten best candidates
@@ -125,14 +125,14 @@ The predicted boxes are the core deck's at the corners of the limits file, where
 
 | rank | N3 units, L (um) | P1 to P3 L (um) | cascodes W/L (um) | N4a W/L (um) | RN units | predicted worst box, simulated and with drift (%) | core deck, kit sections (%) | whole block, kit sections (%) | sigma/mean predicted (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 2, 0.5 | 20 | 32/2 | 1/3 | 16 | 1.136, 1.337 | 1.122 | 1.134 | 1.32 |
+| 1 | 2, 0.5 | 20 | 32/2 | 1/3 | 16 | 1.136, 1.337 | 1.122 | 1.135 | 1.32 |
 | 2 | 2, 0.5 | 16 | 32/2 | 1/3 | 16 | 1.158, 1.351 | 1.132 | 1.141 | 1.38 |
 | 3 | 2, 0.5 | 12 | 32/4 | 1/3 | 16 | 1.156, 1.356 | 1.125 | 1.136 | 1.47 |
-| 4 | 4, 0.5 | 20 | 32/2 | 1/3 | 16 | 1.163, 1.385 | 1.099 | 1.114 | 1.38 |
+| 4 | 4, 0.5 | 20 | 32/2 | 1/3 | 16 | 1.163, 1.385 | not printed | stopped at sf | 1.38 |
 | 5 | 2, 0.5 | 20 | 16/2 | 1/3 | 16 | 1.196, 1.386 | 1.161 | 1.169 | 1.31 |
 | 6 | 4, 0.5 | 16 | 32/2 | 1/3 | 16 | 1.178, 1.388 | 1.113 | 1.128 | 1.44 |
-| 7 | 4, 1 | 20 | 32/2 | 1/3 | 16 | 1.102, 1.406 | 1.118 | 1.127 | 1.31 |
-| 8 | 4, 1 | 20 | 32/2 | 1/4 | 17 | 1.181, 1.411 | not printed | stopped at sf | 1.31 |
+| 7 | 4, 1 | 20 | 32/2 | 1/3 | 16 | 1.102, 1.406 | not printed | stopped at sf | 1.31 |
+| 8 | 4, 1 | 20 | 32/2 | 1/4 | 17 | 1.181, 1.411 | 1.139 | 1.153 | 1.31 |
 | 9 | 4, 1 | 16 | 32/2 | 1/4 | 17 | 1.195, 1.414 | 1.161 | 1.174 | 1.36 |
 | 10 | 4, 1 | 16 | 32/2 | 1/3 | 16 | 1.107, 1.419 | 1.120 | 1.130 | 1.38 |
 

@@ -67,14 +67,14 @@ The supply current meets the 3 uA limit at every point, with 1.456 uA at most (f
 
 ## Trim position
 
-`benches/study/tap_box.sh` runs `benches/study/tap_box.sp` at each kit section with nominal resistors, one folder and one ngspice thread a run. The deck reads every tap from two DC sweeps of temperature in 1 C steps at 1.2, 1.4 and 1.6 V, from 27 C up to 125 C and from 27 C down to -40 C, because a sweep started at -40 C from the node set landed on the non-physical state at sf for several sizes of the search, and stops with an error at any point that is not the running reference, by the tests of the dc bench. The box at 1.4 V alone, over temperature, is given beside the full box. The table below is the sized schematic's run inside `benches/study/model_check.py` (candidate rank1, the chosen size).
+`benches/study/tap_box.sh` runs `benches/study/tap_box.sp` at each kit section with nominal resistors, one folder and one ngspice thread a run. The deck reads every tap from two DC sweeps of temperature in 1 C steps at 1.2, 1.4 and 1.6 V, from 27 C up to 125 C and from 27 C down to -40 C, because a sweep started at -40 C from the node set landed on the non-physical state at sf for several sizes of the search, and stops with an error at any point that is not the running reference, by the tests of the dc bench. The box at 1.4 V alone, over temperature, is given beside the full box. The table below is the sized schematic's run inside `benches/study/model_check.py` (candidate rank1, the chosen size, with N10, the run of "Sizing of vtref", section Model check).
 
 | section | best code | box at best code (%) | box at 1.4 V only (%) | vref at 27 C, 1.4 V (V) |
 |---|---|---|---|---|
 | tt | 20 | 1.043 | 0.916 | 0.6808 |
 | ss | 19 | 1.027 | 0.901 | 0.7030 |
 | ff | 20 | 1.092 | 0.960 | 0.6532 |
-| sf | 20 | 1.134 | 1.005 | 0.6435 |
+| sf | 20 | 1.135 | 1.005 | 0.6435 |
 | fs | 19 | 1.055 | 0.923 | 0.7127 |
 
 Every best code lies inside the range, and the box is under the 1.5 % limit at every section but above the 1.0 % stretch row. The curvature of VGS3 and V(R1) gives 0.90 to 1.01 % over temperature alone, the supply adds about 0.13 %, and the step of 2.2 % of the ratio leaves up to half a step of slope error. The first schematic gave 1.42 to 1.58 % at the same sections (best codes 19 to 21 of its own range), above the limit at ff, sf and fs (design review, row 14).
